@@ -1,0 +1,50 @@
+* keelmix whole macro, receive then transmit
+.include $ROOT/cells/keelmix.sp
+.include $ROOT/benches/macro_bench.inc
+* reltol 1e-3 moves the image reading by less than 0.01 dB and halves the run
+.options method=gear reltol=1e-3
+.csparam vddc={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rxif_p) v(rxif_n) v(txif_p) v(txif_n) v(rf_p) v(rf_n) v(rf_available) v(tx_en) vdd#branch
+
+* wanted tone, receive then transmit
+tran 2p 64n 0 4p
+let rx = v(rxif_p) - v(rxif_n)
+let tx = v(txif_p) - v(txif_n)
+let rf = v(rf_p) - v(rf_n)
+let available = v(rf_available)
+let mode = v(tx_en)
+wrdata wanted.dat rx tx rf available mode
+
+* image tone, receive only
+alterparam frf=1.85e9
+alterparam t_switch=1
+reset
+tran 2p 32n 0 4p
+let rx = v(rxif_p) - v(rxif_n)
+let tx = v(txif_p) - v(txif_n)
+let rf = v(rf_p) - v(rf_n)
+let available = v(rf_available)
+let mode = v(tx_en)
+wrdata image.dat rx tx rf available mode
+
+* receive power at LO 2.3 GHz, trim_q at 63
+alterparam flo=2.3e9
+alterparam rf_on=0
+alterparam bq0=1
+alterparam bq1=1
+alterparam bq2=1
+alterparam bq3=1
+alterparam bq4=1
+alterparam bq5=1
+reset
+tran 2p 15n 0 4p
+let supply = -vdd#branch * $&vddc
+meas tran power_w avg supply from=5n to=15n
+let rx_power_mw = power_w * 1e3
+print rx_power_mw
+.endc
+.end

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. They worked concrete cases through it by hand and with a small nodal model
+of the hybrid, and reported only faults they could show. The table keeps each
+finding, what was done about it, and the test or run that covers it. A run
+named here is a bench of ``signoff/keelmix.toml``. Where the covering part is
+not built yet, the table says so and the item is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The hybrid sized by the lossless equation of Quadrelli et al. (Section
+       III-B, eq. 7) gives 9.3 deg of quadrature error and 21.7 dB of
+       rejection with Q = 10, so every rejection row fails with a perfect LO.
+     - blocker
+     - The hybrid values are fitted numerically with the Q = 10 loss and the
+       real port impedances (``tools/fit_hybrid.py``). The LO trim corrects
+       only mismatch and corner spread.
+     - ``hybrid`` at tt, slow (wcs) and fast (bcs), then ``top`` at tt with
+       codes zero.
+   * - 2
+     - An image tone one bin away (1.80 GHz) lands at 350 MHz, where the
+       hybrid's dispersion alone limits the reading to about 27 dB, and a trim
+       that nulls it fuses a wrong code.
+     - blocker
+     - The wanted tone (2.45 GHz) and the image (1.85 GHz) both land on
+       300 MHz and are applied in separate runs with the same LO start and
+       window. The trim search injects only the 1.85 GHz image.
+     - ``tests/test_measure.py`` (two-sideband record of 28 and 38 dB),
+       ``top`` and ``trim``.
+   * - 3
+     - Trim banks on a self-biased CML-to-CMOS inverter: at slow the stage
+       conducts only on the CML peaks, the step grows past 0.3 deg and the
+       held code over-corrects at -40 C and 1.08 V.
+     - blocker
+     - A CML-to-CMOS stage that stays in strong inversion at 1.08 V and
+       -40 C, with the banks on the first full-swing inverter.
+     - ``phase`` at slow (max_step_deg, lsb_deg) and ``trim`` at slow with the
+       code found at 27 C and 1.2 V held.
+   * - 4
+     - The gain budget used the resistive-port formula. With the hybrid's
+       capacitance holding the IF nodes the port-4 current is 4.8 dB lower,
+       and rx_gain fails at fast.
+     - serious
+     - Budget with the large-capacitance expression, R_SW about 30 ohm and
+       about 2 kohm of transimpedance.
+     - ``top`` rx_gain_db at tt, slow and fast, and ``mixer_port`` (R_SW and
+       the mixer's IF port impedance at each corner).
+   * - 5
+     - Muting the RX amplifier inside its loop raises port 4 to 200 to
+       300 ohm in transmit mode, and the reflection returns as the unwanted
+       sideband at -27 to -30 dBc.
+     - serious
+     - The loop, its load and the input termination run unchanged in both
+       modes. A switch outside the loop mutes rxif.
+     - ``rx_zin`` with tx_en at 0 and 1, ``stability`` in both modes, ``top``
+       iso_tx_db and tx_ssb_dbc.
+   * - 6
+     - The LO drivers take 13 to 18 mW with the first switch widths, and the
+       power row was simulated at the wrong LO frequency.
+     - serious
+     - Each LO line is budgeted by C V^2 f with the real gate capacitance.
+       rx_power comes from its own run at LO 2.3 GHz with trim_q at 63.
+     - ``top`` rx_power_mw from that run.
+   * - 7
+     - The locked rows imply 290 to 355 CPU-minutes.
+     - serious
+     - About 1.5 ns a code in the phase sweep and 25 ns receive-only search
+       runs.
+     - CI logs the CPU time of each bench; the README gives the longest run.
+   * - 8
+     - Isolation defined as off-path over on-path has the opposite sign to
+       the rows, and a magnitude would pass a leak 30 dB above the on-path.
+     - serious
+     - 20 log10(on-path / off-path), signed, never folded.
+     - ``tests/test_measure.py`` (leaks 30 dB below and above read +30 and
+       -30 dB, and a garbled record fails).
+   * - 9
+     - A model that searched the code again at each band edge would show a
+       rejection that the fused part never has.
+     - serious
+     - The model searches at 2.45 GHz, 27 C and 1.2 V only, and holds that
+       code at the band edges and at the corner.
+     - Not built yet: the model bench and its rows are pending.

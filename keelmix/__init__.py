@@ -1,0 +1,1 @@
+"""keelmix measurement and production trim code."""
