@@ -25,10 +25,11 @@ sim:
 	signoff sim signoff/keelmix.toml $(BENCH) --corner $(CORNER)
 
 # block benches that lock no row
+BLOCK_BENCHES := hybrid rx_zin mixer_port if_blocks lo_path
+
 blocks:
-	@for corner in tt slow fast; do \
-		signoff sim signoff/keelmix.toml hybrid --corner $$corner; \
-		signoff sim signoff/keelmix.toml rx_zin --corner $$corner; \
+	@for bench in $(BLOCK_BENCHES); do \
+		signoff sim signoff/keelmix.toml $$bench --corner tt,slow,fast || exit 1; \
 	done
 
 cases:

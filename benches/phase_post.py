@@ -1,60 +1,25 @@
-#!/usr/bin/env python3
-"""Phase trim figures from the phase bench record."""
-import math
+"""Phase trim figures"""
+
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ["time", "v(vdd)", "v(xcore.lo_i_p)", "v(xcore.lo_q_p)", "v(dcode)"]
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from keelmix import script  # noqa: E402
+from keelmix.edges import rising  # noqa: E402
+from keelmix.record import RecordError, read  # noqa: E402
+
+COLUMNS = ["v(vdd)", "v(xcore.lo_i_p)", "v(xcore.lo_q_p)", "v(dcode)"]
 CODES = range(-63, 64)
 SETTLE_S = 0.35e-9
 MIN_PAIRS = 2
 
 
-class RecordError(Exception):
-    pass
-
-
 def progress(text):
     print(f"phase_post: {text}", file=sys.stderr, flush=True)
-
-
-def read_record(path):
-    """Read the wrdata table, refusing anything short, garbled or out of order."""
-    if not os.path.isfile(path):
-        raise RecordError(f"missing record {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != COLUMNS:
-            raise RecordError(f"unexpected header {header} in {path}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(COLUMNS):
-                raise RecordError(f"line {number} of {path} has {len(fields)} fields, not {len(COLUMNS)}")
-            try:
-                values = [float(x) for x in fields]
-            except ValueError:
-                raise RecordError(f"line {number} of {path} is not numeric") from None
-            if not all(math.isfinite(x) for x in values):
-                raise RecordError(f"line {number} of {path} holds a non-finite value")
-            rows.append(values)
-    if len(rows) < 2:
-        raise RecordError(f"{path} holds no waveform")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise RecordError(f"time runs backwards in {path}")
-    return data
-
-
-def rising_crossings(time, value, level):
-    """Times where value rises through level, by linear interpolation."""
-    below = value < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def code_at(time, dcode, t):
@@ -64,11 +29,10 @@ def code_at(time, dcode, t):
     return nearest if abs(value - nearest) < 0.01 else None
 
 
-def phase_per_code(data):
-    time, vdd, lo_i, lo_q, dcode = data.T
+def phase_per_code(time, vdd, lo_i, lo_q, dcode):
     level = 0.5 * float(np.median(vdd))
-    rise_i = rising_crossings(time, lo_i, level)
-    rise_q = rising_crossings(time, lo_q, level)
+    rise_i = rising(time, lo_i, level)
+    rise_q = rising(time, lo_q, level)
     progress(f"{len(rise_i)} I and {len(rise_q)} Q rising crossings at {level:.3f} V")
     if len(rise_i) < 3 or len(rise_q) < 3:
         raise RecordError("the LO does not toggle")
@@ -125,21 +89,14 @@ def figures(phase):
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("phase_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
+        raise RecordError("SIGNOFF_DIR is not set")
     path = os.path.join(folder, "phase.dat")
-    try:
-        progress(f"reading {path}")
-        data = read_record(path)
-        progress(f"{len(data)} rows up to {data[-1, 0] * 1e9:.2f} ns")
-        result = figures(phase_per_code(data))
-    except RecordError as error:
-        print(f"phase_post: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
+    progress(f"reading {path}")
+    time, columns = read(path, COLUMNS)
+    progress(f"{len(time)} rows up to {time[-1] * 1e9:.2f} ns")
+    for name, value in figures(phase_per_code(time, *columns)).items():
         print(f"{name} = {value:.4f}")
-    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    script.run(main, "phase_post")

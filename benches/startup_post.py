@@ -8,18 +8,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from keelmix import record  # noqa: E402
+from keelmix import record, script  # noqa: E402
+from keelmix.edges import rising  # noqa: E402
 
 PHASES = ["lo_ip", "lo_qp", "lo_in", "lo_qn"]
 MIN_CYCLES = 8
-
-
-def rising(time, values, level):
-    """Interpolated times where values rise through level."""
-    above = values > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def cycle_ok(time, waves, edges, start, stop, supply):
@@ -60,8 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (record.RecordError, ValueError) as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    script.run(main, "startup_post")

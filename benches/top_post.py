@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from keelmix import figures, record, tone  # noqa: E402
+from keelmix import figures, record, script, tone  # noqa: E402
 
 LO = 2.15e9
 IF = 300e6
@@ -61,8 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (record.RecordError, ValueError) as error:
-        print(f"top_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    script.run(main, "top_post")

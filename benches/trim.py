@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from keelmix import figures, record, spice, tone, trim  # noqa: E402
+from keelmix import figures, record, script, spice, tone, trim  # noqa: E402
 
 LO = 2.15e9
 IF = 300e6
@@ -137,8 +137,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (KeyError, record.RecordError, spice.SpiceError, trim.TrimError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    script.run(main, "trim", (KeyError, spice.SpiceError, trim.TrimError))

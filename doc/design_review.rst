@@ -91,3 +91,52 @@ not built yet, the table says so and the item is on ``signoff/pending``.
      - The model searches at 2.45 GHz, 27 C and 1.2 V only, and holds that
        code at the band edges and at the corner.
      - Not built yet: the model bench and its rows are pending.
+
+Second review
+-------------
+
+A second reading of the plan against the specification found three more
+cases. Each was checked by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 10
+     - The mixer's IF port impedance moves with R_SW over corners, and the
+       budget had no term for it. With the hybrid's 2-3 isolation the mixer's
+       reflection becomes a sideband term |S23 Gamma_m|, and with port 4's
+       tolerance a term |Gamma_4 Gamma_m|. ``mixer_port`` measures R_SW at
+       34.6, 71.9 and 27.3 ohm at tt, slow and fast, so Gamma_m reaches 0.34
+       at slow and |Gamma_4 Gamma_m| is -35.8 dB there.
+     - serious
+     - Both terms are rows of the project's own configuration, held to
+       -46 dB, and the hybrid is fitted with the mixer's port impedance at
+       each corner. The slow corner is still open: a wider switch or a lower
+       V_MIX is needed and belongs to the corner work.
+     - ``hybrid`` rows mixer_reflection_port4 and mixer_reflection_23 at tt,
+       slow and fast.
+   * - 11
+     - A model whose trim search takes its parameters at the corner would
+       null the corner's own phase error and hide the drift of a held code.
+     - serious
+     - The model must take one set of block parameters at 27 C and 1.2 V for
+       the search and another at the corner's temperature and supply for the
+       held code, at LO 2.0, 2.15 and 2.3 GHz, for each process corner and
+       sample.
+     - Not built yet: the model bench is pending.
+   * - 12
+     - The plan mirrors the I and Q halves of the drawn core about a centre,
+       so a linear gradient makes one driver faster and one bank larger, an
+       I/Q skew that drifts after the code is fused. No row sees it, because
+       the kit's mismatch has no gradient.
+     - serious
+     - Each final driver, trim bank and mixer switch of I and Q is split into
+       equal parts placed in a cross-coupled (ABBA) pattern, so that I and Q
+       share one centroid.
+     - Not built yet: the drawn core is pending.

@@ -1,17 +1,13 @@
 """LO start-up measurement tests"""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from keelmix.record import RecordError
 
-SPEC = importlib.util.spec_from_file_location(
-    "startup_post", Path(__file__).parent.parent / "benches" / "startup_post.py")
-startup_post = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(startup_post)
+from conftest import bench_script
+
+startup_post = bench_script("startup_post")
 
 LO = 2.15e9
 SUPPLY = 1.2
