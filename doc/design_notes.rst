@@ -5,6 +5,51 @@ Each design failure met on the way is kept here with its cause and its fix.
 The runs named are benches of ``signoff/keelmix.toml`` or the block benches
 beside them.
 
+LO path
+-------
+
+Latch output collapsed to about 20 mV
+   The hold pair's gain was too low, so the divider's symmetric state was
+   stable. The hold pair was widened and the latch current and loads raised.
+
+Trim-node inverter never switched
+   The mirror output of the CML-to-CMOS stage swung only 0.2 to 0.7 V. A
+   10 kohm rppd from each trim node back to the stage output now sets the DC
+   level, and more tail current and a wider PMOS mirror keep the output near
+   the inverter threshold at slow.
+
+Trim step of 0.36 to 0.45 deg
+   The first full-swing inverter was too weak for the bank. A larger first
+   inverter, and switches of 1u fingers whose off capacitance scales with the
+   bit, brought the typical step to about 0.18 deg.
+
+I/Q error of 3 to 4 deg
+   The single-ended input left the two clock phases about 30 % apart in
+   amplitude. A second differential buffer stage brought the divider to
+   90.1 deg.
+
+Carry steps depend on history
+   At tt the only steps over 0.3 deg are the Q-side carries (7 to 8, 15 to
+   16, 31 to 32). The bottom plate of a bit that is switched off has no DC
+   path, so it keeps a voltage set by when the bit was last released, swings
+   below ground every LO cycle and creeps back up only through the off
+   switch. The off switch's capacitance follows that voltage. A static sweep
+   of codes 28 to 36 at 4 ns a code gave 0.336 deg at 31 to 32 going up and
+   0.214 deg going down at tt (0.389 and 0.175 deg at slow), and code 31 read
+   0.124 deg apart from the two directions. Not fixed yet, and trim_step and
+   trim_monotonic are pending. The fix found is a PMOS pull-up from each
+   bottom plate to vdd with its gate on the bit's code pin (one 0.15u/0.5u
+   finger a unit capacitor, about 35 kohm a unit), which conducts only while
+   the bit is off. In the same sweep it made the two directions agree within
+   0.002 deg and brought the carry step to 0.157 deg at tt and 0.203 deg at
+   slow, for about 0.5 mW more LO power. The released plates then need about
+   2 ns to charge at slow, so the phase bench must allow about 2 ns of
+   settling after each code (about 3 ns a code) once the pull-ups are in.
+
+Phase post script took minutes
+   A loop over crossings scaled with the square of the record length. It was
+   rewritten with numpy and takes about 3 s.
+
 RX amplifier
 ------------
 
@@ -32,6 +77,23 @@ Driver drains fell to 0.30 V
    PMOS current-source loads with a resistor to set the DC level were fragile
    across corners. They were replaced with 100 ohm rppd loads, which also keep
    port 1 nearly the same in both modes.
+
+Trimmed rejection stops at 35 dB
+   After trim the RX image at tt fell only 2.5 dB below its untrimmed level
+   (35.2 dB of rejection at code -9, TX 40.5 dBc). The cause is port 1's
+   termination, about 103 ohm at -14 deg in both modes. The TX driver's
+   100 ohm drain loads reach port 1 through the 8 pF coupling capacitors and
+   put 1.22 pF across it, which the hybrid's own port-1 shunt capacitor
+   already provides. The image that the hybrid sends to port 1 reflects,
+   returns through the mixers, and reaches port 4 almost at right angles to
+   the direction in which the phase trim moves the image, so the trim cannot
+   remove it. With an ideal 100 ohm port 1 the same macro reaches 58.8 dB
+   after trim. Not fixed yet: the port-1 termination resistors must shrink to
+   give 10 mS with the drain loads, and the hybrid must be refitted with the
+   termination's 1.22 pF taken out of its port-1 shunt. A hand-edited copy
+   with both changes gave 57.1 dB and 50.9 dBc at code -5 at tt. The
+   terminations need a reflection bound of about 0.06, not only a
+   magnitude tolerance, because 103 ohm at -14 deg meets +/-10 %.
 
 IF hybrid
 ---------

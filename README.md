@@ -32,17 +32,40 @@ loop mutes rxif.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the
-typical corner (tt, 1.20 V, 27 °C) with nominal devices unless the row says
-otherwise. Each names the bench of `signoff/keelmix.toml` that made it, run by
-`signoff sim signoff/keelmix.toml BENCH --corner tt`. Rows not yet met are on
-`signoff/pending` with their figures.
+Every figure below is from the schematic (no block is drawn yet) and comes
+from one whole run of `signoff run signoff/keelmix.toml`, the sign-off that
+`make test` runs. The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V,
+−40 °C, wcs passives) and fast (ff, 1.32 V, 105 °C, bcs passives), with
+nominal devices unless the row names mismatch samples. Each row names the
+bench that made it. Rows not yet met are on `signoff/pending` with their
+figures and reasons, and the Design notes keep the causes found so far.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Bench | Status |
+|---|---|---|---|---|---|---|
+| function (smaller of RX rejection and TX suppression, codes zero) | ≥ 28 dB | 32.7 | 27.0 | 33.8 | top | met at tt only |
+| rx_irr_untrimmed, worst of 10 mismatch samples | ≥ 28 dB | 25.9 | | | top | pending |
+| rx_irr_trimmed, worst of 3 samples | ≥ 38 dB | 34.6 | 31.8 | 37.4 | trim | pending |
+| tx_ssb_trimmed, worst of 3 samples | ≥ 38 dBc | 33.6 | 26.7 | 37.6 | trim | pending |
+| trim_range at 27 °C and 1.2 V, smaller of LO 2.0 and 2.3 GHz | ≥ 4 deg | 9.96 | 12.5 | 7.05 | phase | met |
+| trim_step, larger of LO 2.0 and 2.3 GHz | ≤ 0.3 deg | 0.332 | 0.527 | 0.184 | phase | pending |
+| trim_monotonic, smaller of LO 2.0 and 2.3 GHz | ≥ 0 deg | 0.112 | −0.033 | 0.061 | phase | pending |
+| rx_gain | ≥ 12 dB | 16.7 | 18.1 | 15.3 | top | met |
+| rx_power at LO 2.3 GHz, trim_q at 63 | ≤ 30 mW | 25.5 | | | top | met |
+| iso_rx | ≥ 25 dB | 120.3 | 121.7 | 118.9 | top | met |
+| iso_tx | ≥ 25 dB | 128.1 | 121.2 | 131.2 | top | met |
+| rx_amp_stability, worse of both modes | ≥ 45 deg | 129.9 | 116.2 | 155.7 | stability | met |
+| lo_startup | ≤ 100 ns | 21.2 | 26.0 | 28.2 | startup | met |
+| rx_nf (stretch), `.noise` estimate | ≤ 10 dB | 13.1 | 12.6 | 14.3 | noise | missed, gates nothing |
+| mixer_reflection_port4 (own row) | ≤ −46 dB | −52.9 | −35.8 | −52.0 | hybrid | pending |
+| mixer_reflection_23 (own row) | ≤ −46 dB | −67.8 | −44.0 | −58.0 | hybrid | pending |
+| model_agreement, rx_irr_band_model, tx_ssb_band_model | | | | | model | not built |
 
-The whole sign-off (`make test`) runs every row at the tt, slow and fast
-corners and with the mismatch samples that the rows ask for. Its figures are
-in `build/signoff/keelmix/report.json` after a run.
+The trim bench fused code differences between −26 and +6 (fuse words 0 to 384) over
+the nine sample and corner runs. The untrimmed rejection of the ten mismatch
+samples spans 25.9 to 43.2 dB.
+
+After a run, the figures are in `build/signoff/keelmix/report.json` and
+`build/signoff/keelmix/spec/values.csv`.
 
 ## Setting up and running
 
@@ -55,13 +78,15 @@ make test
 
 `make setup` installs the Python packages. `make test` runs the unit tests of
 the measurement and trim code, then `signoff run` on every configuration in
-`signoff/`. A whole run takes about LONGEST_RUN on 8 cores. Only a last line of
+`signoff/`. A whole sign-off took 41 minutes on 8 cores, with about 309 minutes of
+single-thread runs in all, while other simulations shared the machine. The longest run was one trim search and hold
+(fast corner, sample 1), 13 minutes. CI prints these times for every run. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on `signoff/pending`, which CI prints.
 
 While you design, `make sim BENCH=top CORNER=slow` runs one bench at one
-corner, and `make blocks` runs the block benches of the hybrid and the RX
-amplifier's input impedance at all three corners.
+corner, and `make blocks` runs the block benches that lock no row (hybrid,
+rx_zin, mixer_port, if_blocks and lo_path) at all three corners.
 
 ## Tools
 
