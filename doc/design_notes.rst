@@ -65,6 +65,13 @@ Stability bench read nonsense
    the injected current had the wrong sign in the double-injection formula.
    Both were corrected against a hand derivation of the formula.
 
+Input impedance leaves its band at the corners
+   ``rx_zin`` reads 100.0 ohm at tt but 88.2 ohm at slow and 112.2 ohm at
+   fast, in both modes, against 90 to 110 ohm. The loop's gm R products move
+   with temperature and the resistor corner under a fixed bias current.
+   Degenerating the input and second-stage devices, or a constant-gm bias,
+   is the likely fix. Not fixed yet.
+
 Loop bench did not get its cells
    signoff includes only the cells that a deck names, and the stability deck
    names ``rx_amp_core`` and ``rx_fb``. The deck includes ``cells/rx_amp.sp``
@@ -77,6 +84,12 @@ Driver drains fell to 0.30 V
    PMOS current-source loads with a resistor to set the DC level were fragile
    across corners. They were replaced with 100 ohm rppd loads, which also keep
    port 1 nearly the same in both modes.
+
+Port 1 at 124 ohm at slow
+   ``if_blocks`` reads port 1 at 100.8 ohm at tt, 124.0 ohm at slow and
+   93.2 ohm at fast, from the rppd corner and the switch's resistance. Not
+   fixed yet. The termination switch is held on in both modes so that port 1
+   stays terminated while the driver runs.
 
 Trimmed rejection stops at 35 dB
    After trim the RX image at tt fell only 2.5 dB below its untrimmed level

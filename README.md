@@ -132,3 +132,10 @@ and the 2×LO.
 The hybrid's values are fitted by `tools/fit_hybrid.py`, which writes
 `cells/if_hybrid.sp`. The phase bench's code schedule `benches/phase_codes.inc`
 is written by `benches/gen_phase_codes.py`.
+
+## Documents
+
+The Design review in `doc/` keeps the faults found in the plan before design
+work, with the test or run that covers each. The Design notes keep every
+design failure met on the way, with its cause and its fix, and the causes
+found for the rows that are still pending.
