@@ -78,9 +78,11 @@ make test
 
 `make setup` installs the Python packages. `make test` runs the unit tests of
 the measurement and trim code, then `signoff run` on every configuration in
-`signoff/`. A whole sign-off took 41 minutes on 8 cores, with about 309 minutes of
-single-thread runs in all, while other simulations shared the machine. The longest run was one trim search and hold
-(fast corner, sample 1), 13 minutes. CI prints these times for every run. Only a last line of
+`signoff/`. A whole sign-off took 31 minutes on 8 cores in CI, with about 234 minutes of
+single-thread runs in all. The longest run was one trim search and hold
+(fast corner, sample 1), 10 minutes. The phase sweep is the largest share
+(96 minutes), then the trim (85 minutes) and the top bench (47 minutes).
+CI prints these times for every run. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on `signoff/pending`, which CI prints.
 
