@@ -78,10 +78,11 @@ make test
 
 `make setup` installs the Python packages. `make test` runs the unit tests of
 the measurement and trim code, then `signoff run` on every configuration in
-`signoff/`. A whole sign-off took 31 minutes on 8 cores in CI, with about 234 minutes of
-single-thread runs in all. The longest run was one trim search and hold
-(fast corner, sample 1), 10 minutes. The phase sweep is the largest share
-(96 minutes), then the trim (85 minutes) and the top bench (47 minutes).
+`signoff/`. A whole sign-off took 28 minutes on 8 cores in CI, and its runs used 200 CPU
+minutes in all. The longest run was one trim search and hold (fast corner,
+sample 1), 9 minutes. The phase sweep is the largest share (85 minutes of
+single-thread runs), then the trim (72 minutes) and the top bench
+(41 minutes).
 CI prints these times for every run. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on `signoff/pending`, which CI prints.
