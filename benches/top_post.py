@@ -7,10 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keelmix import figures, record, script, tone  # noqa: E402
+from keelmix.grid import IF, LO, WINDOW  # noqa: E402
 
-LO = 2.15e9
-IF = 300e6
-WINDOW = 20e-9
 GUARD = 1e-9
 
 

@@ -9,12 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from keelmix import figures, record, script, spice, tone, trim  # noqa: E402
+from keelmix.grid import IF, IMAGE, WANTED, WINDOW  # noqa: E402
 
-LO = 2.15e9
-IF = 300e6
-WANTED = LO + IF
-IMAGE = LO - IF
-WINDOW = 20e-9
 RUN = 32e-9
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
