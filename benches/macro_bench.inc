@@ -2,7 +2,7 @@
 
 .param flo=2.15e9 frf=2.45e9 fif=300e6
 .param alo=0.632 irf=0.2m vtx=0.1
-.param t_switch=32n rf_on=1
+.param t_switch=26n t_edge=0.2n rf_on=1
 .param ramp=0 t_rise=10n
 .param bi0=0 bi1=0 bi2=0 bi3=0 bi4=0 bi5=0
 .param bq0=0 bq1=0 bq2=0 bq3=0 bq4=0 bq5=0
@@ -17,14 +17,20 @@ iib_tx vdd ib_tx pwl(0 {100u*(1-ramp)} {t_rise} 100u)
 vlo lo2x_src 0 sin(0 {alo} {2*flo})
 rlo lo2x_src lo2x 50
 
+* Source envelopes, bench only
+* Each is exactly 0 or 1 outside its edge, so a window that avoids the
+* edges holds no switching tail.
+brf_env rf_env 0 v={rf_on}*(1-min(1, max(0, (time-t_switch)/t_edge)))
+btx_env tx_env 0 v=min(1, max(0, (time-t_switch)/t_edge))
+
 * RF Norton source, 100 ohm differential, off at the mode change
-brf rf_n rf_p i={rf_on*irf}*sin(2*pi*frf*time)*0.5*(1-tanh((time-t_switch)/0.2n))
+brf rf_n rf_p i={irf}*sin(2*pi*frf*time)*v(rf_env)
 rrf rf_p rf_n 100
-brfref rf_available 0 v={rf_on*irf*50}*sin(2*pi*frf*time)*0.5*(1-tanh((time-t_switch)/0.2n))
+brfref rf_available 0 v={irf*50}*sin(2*pi*frf*time)*v(rf_env)
 
 * TX IF source, 100 ohm differential, on at the mode change
-btxp tx_src_p 0 v={vtx/2}*sin(2*pi*fif*time)*0.5*(1+tanh((time-t_switch)/0.2n))
-btxn tx_src_n 0 v={-vtx/2}*sin(2*pi*fif*time)*0.5*(1+tanh((time-t_switch)/0.2n))
+btxp tx_src_p 0 v={vtx/2}*sin(2*pi*fif*time)*v(tx_env)
+btxn tx_src_n 0 v={-vtx/2}*sin(2*pi*fif*time)*v(tx_env)
 rtxp tx_src_p txif_p 50
 rtxn tx_src_n txif_n 50
 

@@ -7,42 +7,44 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keelmix import figures, record, script, tone  # noqa: E402
-from keelmix.grid import IF, LO, WINDOW  # noqa: E402
+from keelmix.grid import IF, IMAGE, RF_TONES, SETTLE, WANTED, WINDOW  # noqa: E402
 
-GUARD = 1e-9
+RECEIVE = (1, 0)
+TRANSMIT = (0, 1)
+COLUMNS = ["rx", "tx", "rf", "available", "rf_env", "tx_env"]
 
 
-def switch_time(time, mode):
-    """Time at which tx_en crosses half its swing."""
-    high = mode.max()
-    if high <= 0.5:
-        raise record.RecordError("tx_en never rises in the wanted run")
-    return time[next(index for index, value in enumerate(mode) if value > high / 2)]
+def read(path):
+    time, (rx, tx, rf, available, rf_env, tx_env) = record.read(path, COLUMNS)
+    return time, {"rx": rx, "tx": tx, "rf": rf, "available": available}, [rf_env, tx_env]
+
+
+def at(time, values, frequency, window, others=()):
+    return tone.amplitude(time, values, frequency, window[0], WINDOW, others)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["rx", "tx", "rf", "available", "mode"]
-    time, (rx, tx, rf, available, mode) = record.read(folder / "wanted.dat", names)
-    # receive window ends a guard before the mode change, transmit window ends the run
-    switch = switch_time(time, mode)
-    receive = (switch - GUARD - WINDOW, WINDOW)
-    transmit = (time[-1] - WINDOW, WINDOW)
-    if transmit[0] < switch + GUARD:
-        raise record.RecordError("wanted run ends before its transmit window")
 
-    rx_wanted = tone.amplitude(time, rx, IF, *receive)
-    rf_available = tone.amplitude(time, available, LO + IF, *receive)
-    tx_leak = tone.amplitude(time, tx, IF, *receive)
-    tx_in = tone.amplitude(time, tx, IF, *transmit)
-    rx_leak = tone.amplitude(time, rx, IF, *transmit)
-    upper = tone.amplitude(time, rf, LO + IF, *transmit)
-    lower = tone.amplitude(time, rf, LO - IF, *transmit)
+    # wanted tone, receive then transmit
+    time, wave, envelopes = read(folder / "wanted.dat")
+    receive = tone.steady_window(time, envelopes, WINDOW, SETTLE, RECEIVE)
+    transmit = tone.steady_window(time, envelopes, WINDOW, SETTLE, TRANSMIT)
+    print(f"top_post: receive window {receive[0] * 1e9:.2f} ns, transmit window {transmit[0] * 1e9:.2f} ns",
+          file=sys.stderr)
+    rx_wanted = at(time, wave["rx"], IF, receive)
+    rf_available = at(time, wave["available"], WANTED, receive)
+    tx_leak = at(time, wave["tx"], IF, receive)
+    tx_in = at(time, wave["tx"], IF, transmit)
+    rx_leak = at(time, wave["rx"], IF, transmit)
+    upper = at(time, wave["rf"], WANTED, transmit, [IMAGE, *RF_TONES])
+    lower = at(time, wave["rf"], IMAGE, transmit, [WANTED, *RF_TONES])
 
-    image_time, (image_rx, image_available) = record.read(folder / "image.dat", ["rx", "available"])
-    image_window = (image_time[-1] - WINDOW, WINDOW)
-    rx_image = tone.amplitude(image_time, image_rx, IF, *image_window)
-    image_source = tone.amplitude(image_time, image_available, LO - IF, *image_window)
+    # image tone, receive only
+    image_time, image_wave, image_envelopes = read(folder / "image.dat")
+    image_window = tone.steady_window(image_time, image_envelopes, WINDOW, SETTLE, RECEIVE)
+    rx_image = at(image_time, image_wave["rx"], IF, image_window)
+    image_source = at(image_time, image_wave["available"], IMAGE, image_window)
 
     # equal available power in both runs
     if abs(image_source / rf_available - 1) > 0.01:

@@ -9,9 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from keelmix import figures, record, script, spice, tone, trim  # noqa: E402
-from keelmix.grid import IF, IMAGE, WANTED, WINDOW  # noqa: E402
+from keelmix.grid import IF, IMAGE, RF_TONES, SETTLE, WANTED, WINDOW  # noqa: E402
 
-RUN = 32e-9
+EDGE = 0.2e-9
+SWITCH = 0.1e-9
+RUN = SETTLE + WINDOW + 0.5e-9
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 
@@ -27,6 +29,7 @@ def deck(path, header, netlist, overrides):
         f".include {ROOT / 'benches' / 'macro_bench.inc'}",
         ".param t_switch=1",
         ".options method=gear reltol=1e-3",
+        ".ic v(xdut.ci_p)={vdd} v(xdut.ci_n)={vdd-0.4} v(xdut.cq_p)={vdd-0.4} v(xdut.cq_n)={vdd}",
         ".end",
     ]
     path.write_text("\n".join(lines) + "\n")
@@ -66,31 +69,38 @@ class Bench:
         line = self.session.command(f"print {self.probe}")[-1]
         return float(line.split("=")[1])
 
-    def run(self, difference, frequency, transmit=False, stop=RUN):
-        """One transient at a code; returns the record."""
+    def run(self, difference, frequency, transmit=False):
+        """One transient at a code; returns the record and its steady window."""
         trim_i, trim_q = trim.codes(difference)
         for bit in range(6):
             self.session.command(f"alterparam bi{bit}={(trim_i >> bit) & 1}")
             self.session.command(f"alterparam bq{bit}={(trim_q >> bit) & 1}")
         self.session.command(f"alterparam frf={frequency}")
-        self.session.command(f"alterparam t_switch={'0.1n' if transmit else '1'}")
+        self.session.command(f"alterparam t_switch={SWITCH if transmit else 1}")
         self.session.command("reset")
+        stop = RUN + (SWITCH + EDGE if transmit else 0)
         self.session.command(f"tran 2p {stop} 0 4p")
         self.count += 1
         name = self.folder / f"run{self.count}.dat"
         self.session.command("let rx = v(rxif_p) - v(rxif_n)")
         self.session.command("let rf = v(rf_p) - v(rf_n)")
-        self.session.command(f"wrdata {name} rx rf")
-        return record.read(name, ["rx", "rf"])
+        self.session.command("let rf_env = v(rf_env)")
+        self.session.command("let tx_env = v(tx_env)")
+        self.session.command(f"wrdata {name} rx rf rf_env tx_env")
+        time, (rx, rf, rf_env, tx_env) = record.read(name, ["rx", "rf", "rf_env", "tx_env"])
+        states = (0, 1) if transmit else (1, 0)
+        start, _ = tone.steady_window(time, [rf_env, tx_env], WINDOW, SETTLE, states)
+        return time, rx, rf, start
 
-    def rx_amplitude(self, difference, frequency):
-        time, (rx, _) = self.run(difference, frequency)
-        return tone.amplitude(time, rx, IF, time[-1] - WINDOW, WINDOW)
+    def rx_phasor(self, difference, frequency):
+        time, rx, _, start = self.run(difference, frequency)
+        return tone.phasor(time, rx, IF, start, WINDOW)
 
     def tx_sidebands(self, difference):
-        time, (_, rf) = self.run(difference, WANTED, transmit=True, stop=RUN + 6e-9)
-        window = (time[-1] - WINDOW, WINDOW)
-        return tone.amplitude(time, rf, WANTED, *window), tone.amplitude(time, rf, IMAGE, *window)
+        time, _, rf, start = self.run(difference, WANTED, transmit=True)
+        upper = tone.amplitude(time, rf, WANTED, start, WINDOW, [IMAGE, *RF_TONES])
+        lower = tone.amplitude(time, rf, IMAGE, start, WINDOW, [WANTED, *RF_TONES])
+        return upper, lower
 
 
 def main():
@@ -111,7 +121,7 @@ def main():
     spice.echo(f"trim: search at {SEARCH_TEMP} C, {SEARCH_VDD} V, corner {corner}")
     session.load(search_deck)
     search_draw = bench.draw()
-    best = trim.search(lambda code: bench.rx_amplitude(code, IMAGE) ** 2, report=spice.echo)
+    best = trim.search(lambda code: bench.rx_phasor(code, IMAGE), report=spice.echo)
     if bench.draw() != search_draw:
         raise spice.SpiceError("the mismatch draw changed during the search")
     spice.echo(f"trim: code {best:+d}, fuse word {trim.fuse_word(best):#05x}")
@@ -123,8 +133,8 @@ def main():
     spice.echo(f"trim: probe threshold shift {search_draw:.6e} V in search, {hold_draw:.6e} V in hold")
     if hold_draw != search_draw:
         raise spice.SpiceError("search and hold decks drew different mismatch")
-    wanted = bench.rx_amplitude(best, WANTED)
-    image = bench.rx_amplitude(best, IMAGE)
+    wanted = abs(bench.rx_phasor(best, WANTED))
+    image = abs(bench.rx_phasor(best, IMAGE))
     upper, lower = bench.tx_sidebands(best)
 
     print(f"fuse_word = {trim.fuse_word(best)}")

@@ -1,4 +1,4 @@
-"""Tone grid of the macro benches"""
+"""Tone grid and timing of the macro benches"""
 
 # The fixture's defaults: every tone sits on a 50 MHz grid, so a 20 ns
 # window holds whole cycles of each.
@@ -7,3 +7,9 @@ IF = 300e6
 WANTED = LO + IF
 IMAGE = LO - IF
 WINDOW = 20e-9
+
+# settling before a window, from the LO start or from a source's edge
+SETTLE = 6e-9
+
+# other strong tones at the RF port, fitted with the two sidebands
+RF_TONES = [LO, 3 * LO, 3 * LO + IF, 3 * LO - IF, 5 * LO + IF, 5 * LO - IF]

@@ -3,7 +3,7 @@
 import math
 
 CODE_MAX = 63
-PROBES = (-32, 0, 32)
+PROBES = (-24, 24)
 WALK_LIMIT = 8
 
 
@@ -26,47 +26,57 @@ def codes(difference):
     return word & 0x3F, word >> 6
 
 
-def parabola_vertex(points):
-    """Vertex of the parabola through three (code, image power) points."""
-    (x0, y0), (x1, y1), (x2, y2) = points
-    denominator = (x0 - x1) * (x0 - x2) * (x1 - x2)
-    curvature = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / denominator
-    slope = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / denominator
-    if not curvature > 0:
-        raise TrimError("image power has no minimum over the code: the phase trim does not reach it")
-    return -slope / (2.0 * curvature)
+def linear_null(points):
+    """Code where a phasor that moves linearly with the code comes closest to zero.
+
+    points holds two (code, phasor) pairs. The image phasor is eps + j theta
+    with theta linear in the code, so the fitted line's closest approach to
+    the origin is the code that leaves the least image.
+    """
+    (x0, p0), (x1, p1) = points
+    slope = (p1 - p0) / (x1 - x0)
+    if not abs(slope) > 0:
+        raise TrimError("the image does not move with the code: the phase trim does not reach it")
+    offset = p0 - slope * x0
+    vertex = -(offset * slope.conjugate()).real / abs(slope) ** 2
+    return vertex, offset + slope * vertex, slope
 
 
-def search(image_power, report=lambda message: None):
-    """Find the code difference that minimises image power.
+def search(image_phasor, report=lambda message: None):
+    """Find the code difference that leaves the least image.
 
-    image_power(d) runs one image measurement. Three probes give the parabola,
-    since the image phasor moves linearly with the code, then the neighbours
-    of its vertex are measured until the smallest sits between two larger.
+    image_phasor(d) runs one image measurement and returns the IF image as a
+    complex amplitude with a fixed phase reference. Two probes give the line
+    that the phasor follows, its closest approach gives the code, and the
+    neighbours of that code are measured until the smallest image sits
+    between two larger ones.
     """
     measured = {}
 
-    def measure(code):
+    def power(code):
         if code not in measured:
-            measured[code] = image_power(code)
-            if not measured[code] > 0 or not math.isfinite(measured[code]):
-                raise TrimError(f"image power {measured[code]!r} at code {code}")
-            report(f"code {code:+d}: image {10 * math.log10(measured[code]):.2f} dB")
-        return measured[code]
+            value = complex(image_phasor(code))
+            if not (math.isfinite(value.real) and math.isfinite(value.imag)) or abs(value) == 0:
+                raise TrimError(f"image phasor {value!r} at code {code}")
+            measured[code] = value
+            report(f"code {code:+d}: image {20 * math.log10(abs(value)):.2f} dB")
+        return abs(measured[code]) ** 2
 
-    vertex = parabola_vertex([(code, measure(code)) for code in PROBES])
-    report(f"parabola vertex at code {vertex:+.2f}")
+    for code in PROBES:
+        power(code)
+    vertex, residual, slope = linear_null([(code, measured[code]) for code in PROBES])
+    report(f"line null at code {vertex:+.2f}, residual {abs(residual) / abs(slope):.2f} codes off the line")
     if abs(vertex) > CODE_MAX + 0.5:
-        raise TrimError(f"no code brings the image down: the vertex lies at {vertex:+.1f}, "
+        raise TrimError(f"no code brings the image down: the null lies at {vertex:+.1f}, "
                         f"outside +/-{CODE_MAX}")
 
     best = max(-CODE_MAX, min(CODE_MAX, round(vertex)))
     for _ in range(WALK_LIMIT):
         around = [code for code in (best - 1, best, best + 1) if abs(code) <= CODE_MAX]
-        lowest = min(around, key=measure)
+        lowest = min(around, key=power)
         if lowest == best:
             break
         best = lowest
     else:
-        raise TrimError(f"no minimum within {WALK_LIMIT} steps of the vertex")
+        raise TrimError(f"no minimum within {WALK_LIMIT} steps of the line null")
     return best

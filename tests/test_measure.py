@@ -122,3 +122,78 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time v(a)\n0 1\n1e-9 2\n")
     with pytest.raises(record.RecordError, match="no column"):
         record.read(path, ["v(out)"])
+
+
+def test_tone_on_exponential_drift_reads_back():
+    # a 0.9 mV image on a 5 mV drift that settles with 20 ns, as an IF
+    # coupling leaves it, and a strong RF tone fitted alongside
+    time = np.arange(0, 40e-9, 2e-12)
+    image = 0.9e-3 * np.cos(2 * np.pi * IF * time + 0.4)
+    drift = 5e-3 * np.exp(-time / 20e-9)
+    strong = 2e-3 * np.cos(2 * np.pi * (LO + IF) * time)
+    values = image + drift + strong
+    fitted = tone.amplitude(time, values, IF, 15e-9, 20e-9, others=[LO + IF])
+    plain = tone.amplitude(time, values, IF, 15e-9, 20e-9, drift_order=None)
+    error = 20 * np.log10(fitted / 0.9e-3)
+    print(f"fitted {error:+.4f} dB, plain DFT {20 * np.log10(plain / 0.9e-3):+.4f} dB")
+    assert abs(error) < 0.1
+    assert abs(20 * np.log10(plain / 0.9e-3)) > 0.1
+
+
+def test_tone_fit_phase_is_cosine_reference():
+    time = np.arange(0, 32e-9, 2e-12)
+    values = 0.3 * np.cos(2 * np.pi * IF * time + 0.25)
+    value = tone.phasor(time, values, IF, *WINDOW)
+    assert abs(value) == pytest.approx(0.3, rel=1e-6)
+    assert np.angle(value) == pytest.approx(0.25, abs=1e-6)
+
+
+def test_tone_listed_twice_fails():
+    time, values = sampled(lambda t: np.cos(2 * np.pi * IF * t))
+    with pytest.raises(ValueError, match="twice"):
+        tone.amplitude(time, values, IF, *WINDOW, others=[IF])
+
+
+def ramp(time, start, edge=0.2e-9):
+    return np.clip((time - start) / edge, 0, 1)
+
+
+def test_steady_windows_follow_the_sources():
+    time = np.arange(0, 56e-9, 5e-12)
+    rf_env = 1 - ramp(time, 26e-9)
+    tx_env = ramp(time, 26e-9)
+    windows = tone.steady_windows(time, [rf_env, tx_env], 20e-9, 6e-9)
+    print(windows)
+    assert [states for _, _, states in windows] == [(1, 0), (0, 1)]
+    (rx_start, rx_stop, _), (tx_start, tx_stop, _) = windows
+    assert rx_stop <= 26e-9 and rx_start == pytest.approx(rx_stop - 20e-9)
+    assert tx_start >= 26.2e-9 + 6e-9 - 1e-12 and tx_stop == pytest.approx(time[-1])
+
+
+def test_switching_tail_does_not_read_as_leak():
+    # The TX source turns on right after the receive window. The true leak
+    # is 120 dB below the RX output; the source's own ramp must not reach
+    # the window, and a tanh-shaped envelope, never exactly zero, gives no
+    # window at all.
+    time = np.arange(0, 56e-9, 2e-12)
+    tx_env = ramp(time, 26e-9)
+    rf_env = 1 - tx_env
+    rx_out = 0.1 * np.cos(2 * np.pi * IF * time) * rf_env
+    source = 0.05 * np.sin(2 * np.pi * IF * time) * tx_env
+    tx_pin = 0.1e-6 * np.cos(2 * np.pi * IF * time + 1) + source
+    start, _ = tone.steady_window(time, [rf_env, tx_env], 20e-9, 6e-9, (1, 0))
+    isolation = figures.ratio_db(tone.amplitude(time, rx_out, IF, start, 20e-9),
+                                 tone.amplitude(time, tx_pin, IF, start, 20e-9))
+    print(f"isolation {isolation:.2f} dB")
+    assert isolation == pytest.approx(120.0, abs=0.1)
+
+    smooth = 0.5 * (1 + np.tanh((time - 26e-9) / 0.2e-9))
+    with pytest.raises(record.RecordError, match="no window"):
+        tone.steady_window(time, [1 - smooth, smooth], 20e-9, 6e-9, (1, 0))
+
+
+def test_short_stretch_gives_no_window():
+    time = np.arange(0, 30e-9, 5e-12)
+    tx_env = ramp(time, 20e-9)
+    with pytest.raises(record.RecordError, match="no window"):
+        tone.steady_window(time, [1 - tx_env, tx_env], 20e-9, 6e-9, (1, 0))
