@@ -1,17 +1,40 @@
-* IF hybrid at 300 MHz
+* IF hybrid and port reflections at 300 MHz
 
 .include $ROOT/cells/mixer.sp
+.param txen=0 aport=0 amix=0
 
+* Supplies and bias
 vdd vdd 0 {vdd}
-vmix vmix 0 0.3
+ven tx_en 0 {txen*vdd}
+iib_rx vdd ib_rx 100u
+iib_tx vdd ib_tx 100u
 
-* Hold one mixer in one LO phase to find its IF port impedance
+* Port 4, the RX amplifier, which sets V_MIX
+* Each port block hangs on a 10 uH pair to vmix, which carries its DC only,
+* and a 1 A drive reads its impedance straight off the pins.
+l4_p q4_p vmix 10u
+l4_n q4_n vmix 10u
+i4 q4_n q4_p dc 0 ac {aport}
+xrx q4_p q4_n rxif_p rxif_n tx_en ib_rx vdd 0 rx_amp
+rload rxif_p rxif_n 1k
+cload rxif_p rxif_n 0.5p
+
+* Port 1, the TX driver, its input on a 100 ohm source at rest
+l1_p q1_p vmix 10u
+l1_n q1_n vmix 10u
+i1 q1_n q1_p dc 0 ac {aport}
+vtxs txs 0 0.6
+rtx_p txs txif_p 50
+rtx_n txs txif_n 50
+xtx txif_p txif_n q1_p q1_n tx_en ib_tx vdd 0 tx_driver
+
+* One mixer held in one LO phase on V_MIX
 vlop lo_p 0 {vdd}
 vlon lo_n 0 0
 vmrfp mrf_p vmix 0
 vmrfn mrf_n vmix 0
-vmifp mif_p vmix dc 0 ac 0.5
-vmifn mif_n vmix dc 0 ac -0.5
+vmifp mif_p vmix dc 0 ac {amix/2}
+vmifn mif_n vmix dc 0 ac {-amix/2}
 xmix lo_p lo_n mrf_p mrf_n mif_p mif_n vdd 0 mixer
 
 * Terminate every port with 100 ohm split about V_MIX
@@ -36,19 +59,48 @@ r4n s4_n p4_n 50
 xhyb p1_p p1_n p2_p p2_n p3_p p3_n p4_p p4_n 0 if_hybrid
 
 .control
-echo "hybrid: mixer IF port impedance at 1 MHz"
+echo "hybrid: mixer IF port impedance at 1 MHz, at the RX amplifier's V_MIX"
+op
+let vmix_v = v(vmix)
+echo "vmix_v = $&vmix_v"
+alterparam amix = 1
+reset
 ac lin 1 1meg 1meg
 let rsw = -real(1 / i(vmifp)) / 2
 let zmix = 2 * rsw + 100 * 2 * rsw / (100 + 2 * rsw)
 let gm = (zmix - 100) / (zmix + 100)
-
-* Take port 4 at the 110 ohm end of its range
-let g4 = 10 / 210
 set zmix_value = "$&zmix"
 set gm_value = "$&gm"
-set g4_value = "$&g4"
 echo "zmix_ohm = $&zmix"
 echo "gamma_m = $&gm"
+
+* Read ports 1 and 4 in both modes, keep the larger reflections
+alterparam amix = 0
+alterparam aport = 1
+set g1_value = 0
+set g4_value = 0
+foreach mode 0 1
+  alterparam txen = $mode
+  reset
+  ac lin 1 300meg 300meg
+  let g1 = mag((v(q1_p) - v(q1_n) - 100) / (v(q1_p) - v(q1_n) + 100))
+  let g4 = mag((v(q4_p) - v(q4_n) - 100) / (v(q4_p) - v(q4_n) + 100))
+  echo "gamma1_tx{$mode} = $&g1"
+  echo "gamma4_tx{$mode} = $&g4"
+  if $&g1 > $g1_value
+    set g1_value = $&g1
+  end
+  if $&g4 > $g4_value
+    set g4_value = $&g4
+  end
+end
+alterparam aport = 0
+alterparam txen = 0
+reset
+let term_g1 = db($g1_value * mag($gm_value))
+let term_g4 = db($g4_value * mag($gm_value))
+echo "gamma1_gamma_m_db = $&term_g1"
+echo "gamma4_gamma_m_db = $&term_g4"
 
 * Repeat with ports 2 and 3 on 100 ohm, then on the mixer
 foreach load 100 $zmix_value
@@ -112,9 +164,7 @@ foreach load 100 $zmix_value
   echo "iso_23{$tag}_db = $&iso23"
   if $load = 100
     let term_s23 = -iso23 + db(mag($gm_value))
-    let term_g4 = db(mag($g4_value * $gm_value))
     echo "s23_gamma_m_db = $&term_s23"
-    echo "gamma4_gamma_m_db = $&term_g4"
   end
   alter @vs2p[acmag] = 0
   alter @vs2n[acmag] = 0

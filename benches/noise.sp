@@ -1,5 +1,5 @@
 * keelmix receive noise, switches frozen
-* .noise cannot follow a switching mixer, so the LO drivers are held in one
+* .noise cannot follow a switching mixer, so the mixers are held in one
 * phase (I and Q both on their lo_p side) and the figure is an estimate.
 .param cml_high={vdd} cml_low={vdd-0.3}
 
@@ -12,11 +12,19 @@ iib_tx vdd ib_tx 100u
 iib_div vdd vbn 100u
 xref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
-* frozen CML drive
+* CML inputs at rest
 vci_p ci_p 0 {cml_high}
 vci_n ci_n 0 {cml_low}
 vcq_p cq_p 0 {cml_high}
 vcq_n cq_n 0 {cml_low}
+
+* LO lines held at the rails
+* The drivers are AC-coupled and self-biased, so a DC input leaves their
+* outputs at mid-rail. Sources on the four lines hold the switches instead.
+vfreeze_ip xcore.lo_i_p 0 {vdd}
+vfreeze_in xcore.lo_i_n 0 0
+vfreeze_qp xcore.lo_q_p 0 {vdd}
+vfreeze_qn xcore.lo_q_n 0 0
 
 * RF source, 100 ohm differential, floating on V_MIX
 * The source resistor is noiseless, so the input noise is the macro's alone

@@ -370,6 +370,8 @@ def target_misses(values, caps_by_corner):
 def main():
     parser = argparse.ArgumentParser(description="Fit the IF hybrid to the 300 MHz targets and write its netlist.")
     parser.add_argument("--zmix", help="mixer IF port impedance by corner, e.g. tt=110,slow=202.7,fast=90")
+    parser.add_argument("--shunt", help="capacitance that the port's own block already puts across port 1 or 4, "
+                        "taken out of the hybrid's shunt there, e.g. p1=0.3e-12,p4=0.05e-12")
     parser.add_argument("--starts", type=int, default=8)
     parser.add_argument("--seed", type=int, default=2)
     parser.add_argument("--iterations", type=int, default=150)
@@ -391,8 +393,20 @@ def main():
     values[coupling_slice] = np.where(values[coupling_slice] < MIN_COUPLING, 0.0, values[coupling_slice])
     print("fit_hybrid: fitted " + " ".join(f"{n}={v:.4g}" for n, v in zip(NAMES, values)))
 
+    # Take out what the port blocks already hang on ports 1 and 4
+    drawn = dict(zip(NAMES, values))
+    for item in (arguments.shunt.split(",") if arguments.shunt else []):
+        port, value = item.split("=")
+        name = {"p1": "c1", "p4": "c4"}.get(port)
+        if name is None:
+            sys.exit(f"fit_hybrid: no shunt for port {port}")
+        drawn[name] -= float(value)
+        print(f"fit_hybrid: {name} drawn {drawn[name] * 1e12:.3f} pF, {float(value) * 1e12:.3f} pF at the port's block")
+        if drawn[name] < MIN_CAP:
+            sys.exit(f"fit_hybrid: the block's shunt at {port} exceeds the fitted {name}")
+
     # Quantize to kit devices
-    devices = {name: capacitor_devices(value) for name, value in zip(NAMES, values) if name in CAPS}
+    devices = {name: capacitor_devices(drawn[name]) for name in CAPS}
     groups = cap_groups()
     total_area = sum(len(groups[n][0]) * count * side * side for n, (count, side) in devices.items())
     for name, (count, side) in devices.items():
@@ -401,8 +415,11 @@ def main():
     if total_area > MAX_TOTAL_UM2:
         sys.exit("fit_hybrid: capacitor area over the limit")
 
-    # Judge the drawn values
+    # Judge the drawn values, with the blocks' shunts put back
     caps_by_corner = {corner: drawn_caps(devices, CAP_SCALE[corner]) for corner in CAP_SCALE}
+    for corner in CAP_SCALE:
+        for name in ("c1", "c4"):
+            caps_by_corner[corner][name] += values[NAMES.index(name)] - drawn[name]
     print_table(values, caps_by_corner)
     misses, worst = target_misses(values, caps_by_corner)
     budget = np.max(budget_terms(values, caps_by_corner))
