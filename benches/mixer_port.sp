@@ -2,24 +2,37 @@
 
 .include $ROOT/cells/mixer.sp
 
-* Hold the LO in one phase
+* Supplies and bias
 vdd vdd 0 {vdd}
+iib vdd ib_rx 100u
+
+* Set V_MIX with the RX amplifier
+* The inductors carry only its DC to the node that the mixer sits on.
+lin_p in_p vmix 1m
+lin_n in_n vmix 1m
+xamp in_p in_n rxif_p rxif_n 0 ib_rx vdd 0 rx_amp
+rload rxif_p rxif_n 1k
+
+* Hold the LO in one phase
 vlop lo_p 0 {vdd}
 vlon lo_n 0 0
 
 * Hold the RF side at V_MIX
-vmix vmix 0 0.3
 vrfp rf_p vmix 0
 vrfn rf_n vmix 0
 
 * Drive across the IF pins
+* The two drives are equal and opposite, so no AC current returns through vmix.
 vifp if_p vmix dc 0 ac 0.5
 vifn if_n vmix dc 0 ac -0.5
 
 xmix lo_p lo_n rf_p rf_n if_p if_n vdd 0 mixer
 
 .control
-echo "mixer_port: one transmission gate per side, ac at 1 MHz, channel at 0.3 V"
+op
+let vmix_v = v(vmix)
+echo "mixer_port: one transmission gate per side, ac at 1 MHz, channel at the amplifier's V_MIX"
+echo "vmix_v = $&vmix_v"
 ac lin 1 1meg 1meg
 
 * Split the differential resistance into one gate

@@ -35,17 +35,30 @@ ac lin 1 300meg 300meg
 let zin = (v(in_p) - v(in_n))/i(vam_p)
 let zin_rx_ohm = mag(zin)
 let zin_rx_deg = 180/pi*cph(zin)
+let gamma_rx = mag((zin - 100)/(zin + 100))
 echo "zin_rx_ohm = $&zin_rx_ohm"
 echo "zin_rx_deg = $&zin_rx_deg"
+set gamma_rx = $&gamma_rx
 
 * Measure transmit mode
 alterparam txen = 1
 reset
+op
+let vmix_tx_v = v(vmix)
+echo "vmix_tx_v = $&vmix_tx_v"
 ac lin 1 300meg 300meg
 let zin = (v(in_p) - v(in_n))/i(vam_p)
 let zin_tx_ohm = mag(zin)
 let zin_tx_deg = 180/pi*cph(zin)
+let gamma_tx = mag((zin - 100)/(zin + 100))
 echo "zin_tx_ohm = $&zin_tx_ohm"
 echo "zin_tx_deg = $&zin_tx_deg"
+
+* Report the larger reflection against 100 ohm
+set gamma4 = $gamma_rx
+if $&gamma_tx > $gamma_rx
+  set gamma4 = $&gamma_tx
+end
+echo "gamma4 = $gamma4"
 .endc
 .end

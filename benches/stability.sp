@@ -15,20 +15,29 @@ rsrc in_p in_n 100
 lsrc_p in_p vmix 1u
 lsrc_n in_n vmix 1u
 
-* Amplifier broken at its feedback network
+* Amplifier broken at its feedback network and at its two bias loops
 * The deck names only the parts of rx_amp, so it includes their file itself.
 .include $ROOT/cells/rx_amp.sp
-xcore in_p in_n fb_p fb_n rxif_p rxif_n tx_en ib_rx vdd 0 rx_amp_core
+xcore in_p in_n fb_p fb_n rxif_p rxif_n tx_en ib_rx vdd 0
++ cgo cgi bso bsi rx_amp_core
 xfb fbx_p fbx_n in_p in_n 0 rx_fb
 
-* Double injection at the break
+* Double injection at the feedback break
 * Differential when dm=1, common mode when dm=0. The voltage source sits in
 * series, fb side to network side, and the current goes into the network side.
-.param vinj=1 iinj=0
+.param vinj=0 iinj=0
 vz_p fbx_p fb_p dc 0 ac {vinj/2}
 vz_n fbx_n fb_n dc 0 ac {(1-2*dm)*vinj/2}
 iz_p 0 fbx_p dc 0 ac {iinj}
 iz_n 0 fbx_n dc 0 ac {(1-2*dm)*iinj}
+
+* Double injection at the bias breaks
+* Driver side first, the gates it drives second, as at the feedback break.
+.param vcg=0 icg=0 vbs=0 ibs=0
+vz_cg cgi cgo dc 0 ac {vcg}
+iz_cg 0 cgi dc 0 ac {icg}
+vz_bs bsi bso dc 0 ac {vbs}
+iz_bs 0 bsi dc 0 ac {ibs}
 
 * Load
 rload rxif_p rxif_n 1k
@@ -37,36 +46,97 @@ cload rxif_p rxif_n 0.5p
 .control
 set worst = 180
 
-* Step through both modes, differential then common mode
+* Step through both modes and every loop
+* Loops 1 and 2 are the signal loop (differential, common mode), 3 the
+* switch replica servo and 4 the sink regulator. The bias loops start at
+* 1 kHz, where their gain is highest.
 foreach mode 0 1
-  foreach kind 1 0
+  foreach loop 1 2 3 4
     alterparam txen = $mode
-    alterparam dm = $kind
-    alterparam vinj = 1
-    alterparam iinj = 0
-    reset
-    if $kind = 1
-      echo "stability: tx_en=$mode differential"
-    else
-      echo "stability: tx_en=$mode common mode"
+    alterparam dm = 1
+    set sgn = -1
+    if $loop = 2
+      alterparam dm = 0
+      set sgn = 1
+    end
+    if $loop = 1
+      set name = dm
+    end
+    if $loop = 2
+      set name = cm
+    end
+    if $loop = 3
+      set name = vmix
+    end
+    if $loop = 4
+      set name = sink
+    end
+    echo "stability: tx_en=$mode loop $name"
+    set fstart = 1k
+    if $loop < 3
+      set fstart = 1meg
     end
 
     * Run the voltage injection
-    ac dec 40 1meg 20g
-    let sign = 1 - 2*$kind
-    let vx = (v(fbx_p) + sign*v(fbx_n))/2
-    let vy = (v(fb_p) + sign*v(fb_n))/2
+    alterparam vinj = 0
+    alterparam iinj = 0
+    alterparam vcg = 0
+    alterparam icg = 0
+    alterparam vbs = 0
+    alterparam ibs = 0
+    if $loop < 3
+      alterparam vinj = 1
+    end
+    if $loop = 3
+      alterparam vcg = 1
+    end
+    if $loop = 4
+      alterparam vbs = 1
+    end
+    reset
+    ac dec 40 $fstart 20g
+    if $loop < 3
+      let sign = $sgn
+      let vx = (v(fbx_p) + sign*v(fbx_n))/2
+      let vy = (v(fb_p) + sign*v(fb_n))/2
+    end
+    if $loop = 3
+      let vx = v(cgi)
+      let vy = v(cgo)
+    end
+    if $loop = 4
+      let vx = v(bsi)
+      let vy = v(bso)
+    end
     let tv = -vy/vx
     set vplot = $curplot
 
     * Run the current injection
     alterparam vinj = 0
-    alterparam iinj = 1
+    alterparam vcg = 0
+    alterparam vbs = 0
+    if $loop < 3
+      alterparam iinj = 1
+    end
+    if $loop = 3
+      alterparam icg = 1
+    end
+    if $loop = 4
+      alterparam ibs = 1
+    end
     reset
-    ac dec 40 1meg 20g
-    let sign = 1 - 2*$kind
+    ac dec 40 $fstart 20g
     let tv_keep = {$vplot}.tv
-    let is = -(i(vz_p) + sign*i(vz_n))/2
+    if $loop < 3
+      let sign = $sgn
+      let is = -(i(vz_p) + sign*i(vz_n))/2
+    end
+    if $loop = 3
+      let is = -i(vz_cg)
+    end
+    if $loop = 4
+      let is = -i(vz_bs)
+    end
     let il = is + 1
     let ti = -is/il
 
@@ -97,14 +167,11 @@ foreach mode 0 1
       let k = k + 1
     end
     let peak_db = 20*log10(peak)
-    if $kind = 1
-      set loop = dm
-    else
-      set loop = cm
-    end
-    echo "pm_{$loop}_tx{$mode}_deg = $&margin"
-    echo "fu_{$loop}_tx{$mode}_hz = $&fcross"
-    echo "peak_{$loop}_tx{$mode}_db = $&peak_db"
+    let dc_db = 20*log10(tmag[0])
+    echo "pm_{$name}_tx{$mode}_deg = $&margin"
+    echo "fu_{$name}_tx{$mode}_hz = $&fcross"
+    echo "peak_{$name}_tx{$mode}_db = $&peak_db"
+    echo "dc_{$name}_tx{$mode}_db = $&dc_db"
     if $&margin < $worst
       set worst = $&margin
     end
