@@ -147,10 +147,16 @@ foreach load 100 $zmix_value
   alter @vs4n[acmag] = 0.5
   alter @vs4n[acphase] = 180
   ac lin 1 300meg 300meg
+  let v2 = v(p2_p) - v(p2_n)
+  let v3 = v(p3_p) - v(p3_n)
   let v4 = v(p4_p) - v(p4_n)
   let z4 = 100 * v4 / (1 - v4)
   let s44 = db((z4 - 100) / (z4 + 100))
+  let amp4 = db(v3 / v2)
+  let phase4 = 180 / pi * cph(v2 / v3) - 90
   echo "s44{$tag}_db = $&s44"
+  echo "amp_imbalance4{$tag}_db = $&amp4"
+  echo "phase_error4{$tag}_deg = $&phase4"
   alter @vs4p[acmag] = 0
   alter @vs4n[acmag] = 0
 

@@ -14,7 +14,7 @@ set wr_vecnames
 save v(rxif_p) v(rxif_n) v(txif_p) v(txif_n) v(rf_p) v(rf_n) v(rf_available) v(rf_env) v(tx_env) vdd#branch
 
 * wanted tone, receive then transmit
-tran 2p 52.5n 0 4p
+tran 2p 58.5n 0 4p
 let rx = v(rxif_p) - v(rxif_n)
 let tx = v(txif_p) - v(txif_n)
 let rf = v(rf_p) - v(rf_n)

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keelmix import figures, record, script, tone  # noqa: E402
-from keelmix.grid import IF, IMAGE, RF_TONES, SETTLE, WANTED, WINDOW  # noqa: E402
+from keelmix.grid import IF, IMAGE, RF_TONES, SETTLE, TX_SETTLE, WANTED, WINDOW  # noqa: E402
 
 RECEIVE = (1, 0)
 TRANSMIT = (0, 1)
@@ -29,7 +29,7 @@ def main():
     # wanted tone, receive then transmit
     time, wave, envelopes = read(folder / "wanted.dat")
     receive = tone.steady_window(time, envelopes, WINDOW, SETTLE, RECEIVE)
-    transmit = tone.steady_window(time, envelopes, WINDOW, SETTLE, TRANSMIT)
+    transmit = tone.steady_window(time, envelopes, WINDOW, TX_SETTLE, TRANSMIT)
     print(f"top_post: receive window {receive[0] * 1e9:.2f} ns, transmit window {transmit[0] * 1e9:.2f} ns",
           file=sys.stderr)
     rx_wanted = at(time, wave["rx"], IF, receive)

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from keelmix import figures, record, script, spice, tone, trim  # noqa: E402
-from keelmix.grid import IF, IMAGE, RF_TONES, SETTLE, WANTED, WINDOW  # noqa: E402
+from keelmix.grid import IF, IMAGE, RF_TONES, SETTLE, TX_SETTLE, WANTED, WINDOW  # noqa: E402
 
 EDGE = 0.2e-9
 SWITCH = 0.1e-9
@@ -78,7 +78,7 @@ class Bench:
         self.session.command(f"alterparam frf={frequency}")
         self.session.command(f"alterparam t_switch={SWITCH if transmit else 1}")
         self.session.command("reset")
-        stop = RUN + (SWITCH + EDGE if transmit else 0)
+        stop = RUN + (SWITCH + EDGE + TX_SETTLE - SETTLE if transmit else 0)
         self.session.command(f"tran 2p {stop} 0 4p")
         self.count += 1
         name = self.folder / f"run{self.count}.dat"
@@ -89,7 +89,8 @@ class Bench:
         self.session.command(f"wrdata {name} rx rf rf_env tx_env")
         time, (rx, rf, rf_env, tx_env) = record.read(name, ["rx", "rf", "rf_env", "tx_env"])
         states = (0, 1) if transmit else (1, 0)
-        start, _ = tone.steady_window(time, [rf_env, tx_env], WINDOW, SETTLE, states)
+        settle = TX_SETTLE if transmit else SETTLE
+        start, _ = tone.steady_window(time, [rf_env, tx_env], WINDOW, settle, states)
         return time, rx, rf, start
 
     def rx_phasor(self, difference, frequency):

@@ -21,15 +21,33 @@ MIN_COUPLING = 0.01         # a fitted k below this is drawn as two plain induct
 BLEED_OHM = 10.4e3          # rppd w=0.5u l=20u
 BLEED_NODE = 1
 
-# mixer IF port impedance by corner, from the mixer_port bench
-ZMIX = {"tt": 110.0, "slow": 202.7, "fast": 90.0}
+# Mixer pair's admittance at ports 2 and 3 at 300 MHz by corner, in mS, from the
+# mixer_ports bench (mixers switching on an ideal LO at the corner's V_MIX, with the
+# hybrid of the previous fit in place, which moves it by about 2 %). The
+# two mixers share the RF port, so the ports couple, and the coupling is
+# antisymmetric because Q lags I by a quarter period: it favours one sideband.
+YMIX_MS = {
+    "tt": [[8.3337 + 0.0538j, 0.0428 - 0.0154j], [-0.0630 - 0.0152j, 8.3331 + 0.0534j]],
+    "slow": [[7.8493 + 0.0621j, 0.0432 - 0.0122j], [-0.0886 - 0.0113j, 7.8497 + 0.0620j]],
+    "fast": [[9.0151 + 0.0511j, 0.0486 - 0.0123j], [-0.0479 - 0.0129j, 9.0151 + 0.0509j]],
+}
+ZMIX = {corner: 1e3 / ((y[0][0] + y[1][1]) / 2).real for corner, y in YMIX_MS.items()}
 CAP_SCALE = {"tt": 1.0, "slow": 1.1, "fast": 0.9}
 
 # targets at 300 MHz
-EPS_MAX = 0.012
+EPS_MAX = 0.008
 PHASE_MAX = {"tt": 1.0, "slow": 2.0, "fast": 2.0}
+
+# The LO trim nulls the receive image, which sets the LO phase error to
+# -phase4. The transmit sideband is then left with phase1 - phase4, which no
+# code can remove, so the two directions must agree closely.
+PHASE_SPLIT_MAX = 0.3
+
+# sidebands with the mixers as load and source: untrimmed, and after the LO
+# phase that nulls the receive image
+UNTRIMMED_MAX = 10 ** (-34 / 20)
+TRIMMED_MAX = 10 ** (-46 / 20)
 REFLECTION_MAX = 10 ** (-15 / 20)
-S23_GAMMA_MAX = 10 ** (-44 / 20)
 LOSS_SCALE_DB = 1.5
 
 # Ports 2 and 3 must look capacitive at 2xLO so that they hold the mixer's IF node over an LO cycle,
@@ -149,7 +167,6 @@ def figures(values, corner, z_mix=None, caps=None, z_ends=(Z0, Z0)):
         "gamma1": gamma_in[0],
         "gamma4": gamma_in[3],
         "s": s,
-        "gamma_mix": (ZMIX[corner] - Z0) / (ZMIX[corner] + Z0),
         "loss_db": -10 * math.log10(abs(s[1, 0]) ** 2 + abs(s[2, 0]) ** 2),
     }
 
@@ -162,6 +179,36 @@ def port_input_impedance(values, corner, port, freq, caps=None):
     return z[port, port] - z[port, others] @ np.linalg.solve(z_oo, z[others, port])
 
 
+def sidebands(values, corner, caps=None):
+    """Receive image over wanted and transmit lower over upper sideband, as complex ratios.
+
+    Ports 1 and 4 sit on Z0 and ports 2 and 3 on the mixer pair's admittance.
+    On receive the mixers are Norton sources at ports 2 and 3, I + j Q for the
+    wanted sideband and I - j Q for the image, with an LO phase error theta on
+    Q. On transmit port 1 is driven and the mixers form V2 - j V3 at LO + IF and
+    the conjugate pair at LO - IF. Returns the ratios at theta = 0 and at the
+    theta that nulls the receive image, which is the production trim.
+    """
+    z = port_impedance(values, CAP_SCALE[corner], caps=caps)
+    load = np.zeros((4, 4), complex)
+    load[0, 0] = load[3, 3] = 1 / Z0
+    load[1:3, 1:3] = np.array(YMIX_MS[corner]) * 1e-3
+    network = np.linalg.inv(np.linalg.inv(z) + load)
+
+    def ratios(theta):
+        turn = np.exp(1j * theta)
+        wanted = network[3, 1] + network[3, 2] * 1j * turn
+        image = network[3, 1] - network[3, 2] * 1j / turn
+        v2, v3 = network[1, 0], network[2, 0]
+        upper = v2 - 1j / turn * v3
+        lower = np.conj(v2) - 1j / turn * np.conj(v3)
+        return image / wanted, lower / upper
+
+    # the image term a - b exp(-j theta) is smallest where b exp(-j theta) lines up with a
+    trim = np.angle((1j * network[3, 2]) / network[3, 1])
+    return ratios(0.0), ratios(trim), math.degrees(trim)
+
+
 def normalized_terms(values, caps_by_corner=None):
     """Every target as a ratio to its limit, so that 1.0 sits on the limit."""
     terms = []
@@ -172,6 +219,7 @@ def normalized_terms(values, caps_by_corner=None):
             s = fig["s"]
             terms += [fig["eps1"] / EPS_MAX, fig["phase1"] / PHASE_MAX[corner],
                       fig["eps4"] / EPS_MAX, fig["phase4"] / PHASE_MAX[corner],
+                      (fig["phase1"] - fig["phase4"]) / PHASE_SPLIT_MAX,
                       fig["gamma1"] / REFLECTION_MAX, fig["gamma4"] / REFLECTION_MAX]
             terms += [abs(s[i, j]) / REFLECTION_MAX for i, j in ((0, 0), (1, 1), (2, 2), (3, 3), (3, 0), (2, 1))]
         for z4 in PORT4_RANGE:
@@ -179,21 +227,16 @@ def normalized_terms(values, caps_by_corner=None):
             terms += [fig["eps1"] / EPS_MAX, fig["phase1"] / PHASE_MAX[corner]]
         terms += [abs(port_input_impedance(values, corner, port, freq, caps)) / HOLD_MAX_OHM
                   for port in (1, 2) for freq in HOLD_FREQS]
-    return np.array(terms)
-
-
-def budget_terms(values, caps_by_corner=None):
-    terms = []
-    for corner in CAP_SCALE:
-        fig = figures(values, corner, caps=caps_by_corner[corner] if caps_by_corner else None)
-        terms.append(abs(fig["s"][2, 1] * fig["gamma_mix"]) / S23_GAMMA_MAX)
+        (rx0, tx0), (rx1, tx1), _ = sidebands(values, corner, caps)
+        terms += [abs(rx0) / UNTRIMMED_MAX, abs(tx0) / UNTRIMMED_MAX,
+                  abs(rx1) / TRIMMED_MAX, abs(tx1) / TRIMMED_MAX]
     return np.array(terms)
 
 
 def residuals(log_values):
     values = np.exp(log_values)
     # Raise each term to the 4th power so that the sum of squares acts close to a minimax.
-    terms = np.abs(np.concatenate([normalized_terms(values), budget_terms(values)])) ** 4
+    terms = np.abs(normalized_terms(values)) ** 4
     loss = figures(values, "tt")["loss_db"] / LOSS_SCALE_DB
     return np.append(terms, loss ** 2)
 
@@ -237,7 +280,7 @@ def fit(starts, seed, iterations):
     for number, start in enumerate(candidates):
         x, cost = levenberg_marquardt(np.log(start), residuals, iterations)
         values = np.exp(x)
-        worst = np.max(np.abs(np.concatenate([normalized_terms(values), budget_terms(values)])))
+        worst = np.max(np.abs(normalized_terms(values)))
         couplings = " ".join(f"{k:.3f}" for k in values[coupling_slice])
         print(f"fit_hybrid: start {number}: cost {cost:.2f}, worst term {worst:.3f}, k {couplings}", flush=True)
         if np.all(values[coupling_slice] < 1) and (best is None or worst < best[0]):
@@ -269,10 +312,12 @@ def cap_groups():
     """Each cap group: its node pairs with instance prefixes, and the reason for its size."""
     last = SECTIONS
     groups = {
-        "c1": ([("p1_p", "p1_n", "c1_")], "port 1 shunt, fitted for match with the Q = 10 windings"),
+        "c1": ([("p1_p", "p1_n", "c1_")], "port 1 shunt, fitted for match with the Q = 10 windings,\n"
+               "* less what the TX driver's termination already puts across the port"),
         "c2": ([("p2_p", "p2_n", "c2_")], "port 2 shunt, also holds the I mixer IF node at 2xLO"),
         "c3": ([("p3_p", "p3_n", "c3_")], "port 3 shunt, also holds the Q mixer IF node at 2xLO"),
-        "c4": ([("p4_p", "p4_n", "c4_")], "port 4 shunt, fitted for match with the Q = 10 windings"),
+        "c4": ([("p4_p", "p4_n", "c4_")], "port 4 shunt, fitted for match with the Q = 10 windings,\n"
+               "* less the RX amplifier's input capacitance"),
     }
     for i in range(1, SECTIONS):
         groups[f"cg{i}"] = ([(f"a{i}_p", f"a{i}_n", f"cga{i}_"), (f"b{i}_p", f"b{i}_n", f"cgb{i}_")],
@@ -293,11 +338,11 @@ def winding_node(winding, i, polarity):
     return f"{winding}{i}_{polarity}"
 
 
-def write_netlist(path, values, devices):
+def write_netlist(path, values, devices, command):
     named = dict(zip(NAMES, values))
     lines = [
         "* IF quadrature hybrid",
-        "* Generated by tools/fit_hybrid.py --write. Do not edit by hand, run the fit again.",
+        f"* Generated by {command}. Do not edit by hand, run the fit again.",
         ".subckt if_hybrid p1_p p1_n p2_p p2_n p3_p p3_n p4_p p4_n vss",
     ]
     for section in range(1, SECTIONS + 1):
@@ -342,17 +387,16 @@ def write_netlist(path, values, devices):
 
 
 def print_table(values, caps_by_corner):
-    print(f"{'corner':6} {'ports 2,3':>9} {'eps':>8} {'phase':>7} {'eps4':>8} {'phase4':>7} "
-          f"{'s11':>6} {'s22':>6} {'s33':>6} {'s44':>6} {'s41':>6} {'s32':>6} {'loss':>5} {'|S23*Gm|':>9}")
+    print(f"{'corner':6} {'ports 2,3':>9} {'eps':>8} {'phase':>7} {'eps4':>8} {'phase4':>7} {'split':>6} "
+          f"{'s11':>6} {'s22':>6} {'s33':>6} {'s44':>6} {'s41':>6} {'s32':>6} {'loss':>5}")
     for corner in CAP_SCALE:
         for z_mix in (Z0, ZMIX[corner]):
             fig = figures(values, corner, z_mix, caps=caps_by_corner[corner])
             s = fig["s"]
             db = [20 * math.log10(abs(s[i, j])) for i, j in ((0, 0), (1, 1), (2, 2), (3, 3), (3, 0), (2, 1))]
-            budget = 20 * math.log10(abs(s[2, 1] * fig["gamma_mix"]))
             print(f"{corner:6} {z_mix:9.1f} {fig['eps1']:+8.4f} {fig['phase1']:+7.2f} {fig['eps4']:+8.4f} "
-                  f"{fig['phase4']:+7.2f} " + " ".join(f"{v:6.1f}" for v in db) +
-                  f" {fig['loss_db']:5.2f} {budget:9.1f}")
+                  f"{fig['phase4']:+7.2f} {fig['phase1'] - fig['phase4']:+6.2f} " + " ".join(f"{v:6.1f}" for v in db) +
+                  f" {fig['loss_db']:5.2f}")
         for z4 in PORT4_RANGE:
             fig = figures(values, corner, Z0, caps=caps_by_corner[corner], z_ends=(Z0, z4))
             print(f"{corner:6} {'port 4 ' + str(int(z4)):>9} {fig['eps1']:+8.4f} {fig['phase1']:+7.2f}")
@@ -360,6 +404,10 @@ def print_table(values, caps_by_corner):
                 for port in (1, 2) for freq in HOLD_FREQS]
         print(f"{corner:6} port 2 at 4.0 and 4.6 GHz {hold[0]:.1f} {hold[1]:.1f} ohm, "
               f"port 3 {hold[2]:.1f} {hold[3]:.1f} ohm")
+        (rx0, tx0), (rx1, tx1), trim = sidebands(values, corner, caps_by_corner[corner])
+        print(f"{corner:6} on the mixers: RX {-20 * math.log10(abs(rx0)):.1f} dB, TX {-20 * math.log10(abs(tx0)):.1f} dBc "
+              f"untrimmed; LO trim {trim:+.2f} deg leaves RX {-20 * math.log10(abs(rx1)):.1f} dB, "
+              f"TX {-20 * math.log10(abs(tx1)):.1f} dBc")
 
 
 def target_misses(values, caps_by_corner):
@@ -369,7 +417,6 @@ def target_misses(values, caps_by_corner):
 
 def main():
     parser = argparse.ArgumentParser(description="Fit the IF hybrid to the 300 MHz targets and write its netlist.")
-    parser.add_argument("--zmix", help="mixer IF port impedance by corner, e.g. tt=110,slow=202.7,fast=90")
     parser.add_argument("--shunt", help="capacitance that the port's own block already puts across port 1 or 4, "
                         "taken out of the hybrid's shunt there, e.g. p1=0.3e-12,p4=0.05e-12")
     parser.add_argument("--starts", type=int, default=8)
@@ -378,13 +425,6 @@ def main():
     parser.add_argument("--write", action="store_true", help="write cells/if_hybrid.sp")
     arguments = parser.parse_args()
 
-    # Read the mixer port impedance
-    if arguments.zmix:
-        for item in arguments.zmix.split(","):
-            corner, value = item.split("=")
-            if corner not in ZMIX:
-                sys.exit(f"fit_hybrid: unknown corner {corner}")
-            ZMIX[corner] = float(value)
     print("fit_hybrid: mixer port " + ", ".join(f"{c} {z:.1f} ohm" for c, z in ZMIX.items()), flush=True)
 
     # Fit from several starts
@@ -422,15 +462,14 @@ def main():
             caps_by_corner[corner][name] += values[NAMES.index(name)] - drawn[name]
     print_table(values, caps_by_corner)
     misses, worst = target_misses(values, caps_by_corner)
-    budget = np.max(budget_terms(values, caps_by_corner))
-    print(f"fit_hybrid: worst target ratio {worst:.3f}, worst |S23*Gamma_m| ratio {budget:.3f} "
-          f"(goal {20 * math.log10(S23_GAMMA_MAX):.1f} dB)")
+    print(f"fit_hybrid: worst target ratio {worst:.3f}")
     if misses:
         sys.exit(f"fit_hybrid: {misses} targets missed, netlist not written")
 
     if arguments.write:
         path = Path(__file__).resolve().parent.parent / "cells" / "if_hybrid.sp"
-        write_netlist(path, values, devices)
+        command = " ".join(["tools/fit_hybrid.py"] + sys.argv[1:])
+        write_netlist(path, values, devices, command)
         print(f"fit_hybrid: wrote {path}")
 
 
