@@ -47,30 +47,42 @@ def search(image_phasor, report=lambda message: None):
 
     image_phasor(d) runs one image measurement and returns the IF image as a
     complex amplitude with a fixed phase reference. Two probes give the line
-    that the phasor follows, its closest approach gives the code, and the
-    neighbours of that code are measured until the smallest image sits
-    between two larger ones.
+    that the phasor follows, and its closest approach gives the code. One
+    measurement at that code checks the line: where it lands within half a
+    step of the line, the code stands. Otherwise the neighbours are measured
+    until the smallest image sits between two larger ones.
     """
     measured = {}
 
-    def power(code):
+    def phasor(code):
         if code not in measured:
             value = complex(image_phasor(code))
             if not (math.isfinite(value.real) and math.isfinite(value.imag)) or abs(value) == 0:
                 raise TrimError(f"image phasor {value!r} at code {code}")
             measured[code] = value
             report(f"code {code:+d}: image {20 * math.log10(abs(value)):.2f} dB")
-        return abs(measured[code]) ** 2
+        return measured[code]
+
+    def power(code):
+        return abs(phasor(code)) ** 2
 
     for code in PROBES:
-        power(code)
+        phasor(code)
     vertex, residual, slope = linear_null([(code, measured[code]) for code in PROBES])
     report(f"line null at code {vertex:+.2f}, residual {abs(residual) / abs(slope):.2f} codes off the line")
     if abs(vertex) > CODE_MAX + 0.5:
         raise TrimError(f"no code brings the image down: the null lies at {vertex:+.1f}, "
                         f"outside +/-{CODE_MAX}")
 
+    # Check the line at its own code
     best = max(-CODE_MAX, min(CODE_MAX, round(vertex)))
+    predicted = residual + slope * (best - vertex)
+    if abs(phasor(best) - predicted) <= 0.5 * abs(slope):
+        report(f"code {best:+d} lies on the line")
+        return best
+
+    # Walk to the smallest image
+    report(f"code {best:+d} lies off the line, walking")
     for _ in range(WALK_LIMIT):
         around = [code for code in (best - 1, best, best + 1) if abs(code) <= CODE_MAX]
         lowest = min(around, key=power)

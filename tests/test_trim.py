@@ -26,16 +26,23 @@ def test_search_finds_known_code(best):
 
     assert trim.search(phasor, report=print) == best
     print(f"{len(calls)} measurements")
-    assert len(calls) <= 5
+    assert len(calls) == 3
 
 
 def test_search_walks_off_a_bent_line():
     # a bowed phase law puts the line's null a few codes from the true one
-    phasor = image_line(20, bow=0.1)
+    phasor = image_line(20, bow=0.3)
     truth = min(range(-63, 64), key=lambda code: abs(phasor(code)))
-    found = trim.search(phasor, report=print)
-    print(f"true best {truth}, found {found}")
+    calls = []
+
+    def counted(code):
+        calls.append(code)
+        return phasor(code)
+
+    found = trim.search(counted, report=print)
+    print(f"true best {truth}, found {found} after {len(calls)} measurements")
     assert found == truth
+    assert len(calls) > 3
 
 
 def test_linear_null_of_known_line():
