@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit signoff sim blocks cases clean
+.PHONY: setup test unit signoff sim blocks cases clean gds extracted png
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,7 +14,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -34,6 +34,21 @@ blocks:
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# drawn core: GDS from the layout script, then the extracted netlist with its fingers merged
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/lo_mix_core.py -rd out=build/gds/lo_mix_core.gds
+
+extracted: gds
+	signoff extract -D merged= signoff/lo_mix_core.toml lo_mix_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lo_mix_core.spice build/extracted/lo_mix_core.merged.spice
+
+# picture of the core for the documents, committed
+png: gds
+	$(KLAYOUT) -r layout/picture.py -rd gds=build/gds/lo_mix_core.gds -rd png=doc/lo_mix_core.png
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* RX amplifier loop stability
+* RX amplifier and TX driver loop stability
 
 .param txen=0 dm=1
 .csparam vddc={vdd}
@@ -43,15 +43,51 @@ iz_bs 0 bsi dc 0 ac {ibs}
 rload rxif_p rxif_n 1k
 cload rxif_p rxif_n 0.5p
 
+* TX driver broken at its drain level loop
+* A second set of IF blocks, on its own bias pins. The driver's input sees a
+* 100 ohm source and port 1 sees the hybrid, with both mixers held in one LO
+* phase and a second RX amplifier on port 4, as in the macro. The deck names
+* only the driver's core, so it includes the driver's and the mixer's files
+* itself.
+.include $ROOT/cells/tx_driver.sp
+.include $ROOT/cells/mixer.sp
+iibt_tx vdd ibt_tx 100u
+iibt_rx vdd ibt_rx 100u
+rtxs_p txin_p 0 50
+rtxs_n txin_n 0 50
+xtxd txin_p txin_n p1_p p1_n tx_en ibt_tx vdd 0 hdo hdi tx_driver_core
+xhyb p1_p p1_n ifi_p ifi_n ifq_p ifq_n p4_p p4_n 0 if_hybrid
+vlo_p lo_p 0 {vdd}
+vlo_n lo_n 0 0
+xmixi lo_p lo_n rf_p rf_n ifi_p ifi_n vdd 0 mixer
+xmixq lo_p lo_n rf_p rf_n ifq_p ifq_n vdd 0 mixer
+rrf rf_p rf_n 100
+xcoret p4_p p4_n fbt_p fbt_n rxt_p rxt_n tx_en ibt_rx vdd 0
++ cgt cgt bst bst rx_amp_core
+xfbt fbt_p fbt_n p4_p p4_n 0 rx_fb
+rloadt rxt_p rxt_n 1k
+cloadt rxt_p rxt_n 0.5p
+
+* Double injection at the driver's break
+.param vhd=0 ihd=0
+vz_hd hdi hdo dc 0 ac {vhd}
+iz_hd 0 hdi dc 0 ac {ihd}
+
 .control
 set worst = 180
 
 * Step through both modes and every loop
 * Loops 1 and 2 are the signal loop (differential, common mode), 3 the
 * switch replica servo and 4 the sink regulator. The bias loops start at
-* 1 kHz, where their gain is highest.
+* 1 kHz, where their gain is highest. Loop 5 is the TX driver's drain level
+* loop, which runs in transmit mode only.
 foreach mode 0 1
-  foreach loop 1 2 3 4
+  foreach loop 1 2 3 4 5
+    if $loop = 5
+      if $mode = 0
+        continue
+      end
+    end
     alterparam txen = $mode
     alterparam dm = 1
     set sgn = -1
@@ -71,6 +107,9 @@ foreach mode 0 1
     if $loop = 4
       set name = sink
     end
+    if $loop = 5
+      set name = hold
+    end
     echo "stability: tx_en=$mode loop $name"
     set fstart = 1k
     if $loop < 3
@@ -84,8 +123,13 @@ foreach mode 0 1
     alterparam icg = 0
     alterparam vbs = 0
     alterparam ibs = 0
+    alterparam vhd = 0
+    alterparam ihd = 0
     if $loop < 3
       alterparam vinj = 1
+    end
+    if $loop = 5
+      alterparam vhd = 1
     end
     if $loop = 3
       alterparam vcg = 1
@@ -108,6 +152,10 @@ foreach mode 0 1
       let vx = v(bsi)
       let vy = v(bso)
     end
+    if $loop = 5
+      let vx = v(hdi)
+      let vy = v(hdo)
+    end
     let tv = -vy/vx
     set vplot = $curplot
 
@@ -115,8 +163,12 @@ foreach mode 0 1
     alterparam vinj = 0
     alterparam vcg = 0
     alterparam vbs = 0
+    alterparam vhd = 0
     if $loop < 3
       alterparam iinj = 1
+    end
+    if $loop = 5
+      alterparam ihd = 1
     end
     if $loop = 3
       alterparam icg = 1
@@ -136,6 +188,9 @@ foreach mode 0 1
     end
     if $loop = 4
       let is = -i(vz_bs)
+    end
+    if $loop = 5
+      let is = -i(vz_hd)
     end
     let il = is + 1
     let ti = -is/il

@@ -25,9 +25,9 @@ xbin1 bx_n bp bt vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u
 xbin2 bx_p bn bt vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 * 6x reference, 0.6 mA
 xbtail bt vbn vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-* 800 ohm loads
-xrbl1 vdd bx_p vss rppd w=1u l=2.8u
-xrbl2 vdd bx_n vss rppd w=1u l=2.8u
+* 1 kohm loads
+xrbl1 vdd bx_p vss rppd w=1u l=3.5u
+xrbl2 vdd bx_n vss rppd w=1u l=3.5u
 
 * second buffer stage
 * The second stage restores the balance that the single-ended input loses on the tail capacitance. With one stage the two clock phases differ by about 30 % in amplitude and the divider alone is 1 to 2 deg off quadrature.
@@ -35,9 +35,11 @@ xbin3 bo_n bx_p bu vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.8
 xbin4 bo_p bx_n bu vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 * 8x reference, 0.8 mA
 xbtail2 bu vbn vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-* 600 ohm loads
-xrbl3 vdd bo_p vss rppd w=1u l=2.05u
-xrbl4 vdd bo_n vss rppd w=1u l=2.05u
+* 750 ohm loads
+* The first cut's 800 and 600 ohm left less than 6 dB of input margin at fast,
+* at ss and 105 C, and at ss with bcs passives.
+xrbl3 vdd bo_p vss rppd w=1u l=2.6u
+xrbl4 vdd bo_n vss rppd w=1u l=2.6u
 xcwb1 bo_p vss cparasitic c=10f
 xcwb2 bo_n vss cparasitic c=10f
 
@@ -72,4 +74,12 @@ xb5 sbt ck_n vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u 
 xb6 sbh ck_p vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 xrql1 vdd q_p vss rppd w=1u l=1.7u
 xrql2 vdd q_n vss rppd w=1u l=1.7u
+
+* route to the drawn core, about 200 um each
+* The latches need this load at fast. Without it they free-run too fast for a
+* 4.0 GHz input and the divider does not start from a supply ramp.
+xcr1 i_p vss cparasitic c=30f
+xcr2 i_n vss cparasitic c=30f
+xcr3 q_p vss cparasitic c=30f
+xcr4 q_n vss cparasitic c=30f
 .ends quad_div

@@ -140,3 +140,117 @@ cases. Each was checked by the shortest run that shows it.
        equal parts placed in a cross-coupled (ABBA) pattern, so that I and Q
        share one centroid.
      - Not built yet: the drawn core is pending.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as netlists and waveforms and run at tt,
+slow and fast on the schematic. Each case below names the bench or test that
+now covers it. The figures are those of the sign-off run that the README's
+results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 13
+     - Port 1 read 100 - j25 ohm at tt, 127 - j34 ohm at slow and
+       91 - j24 ohm at fast in both modes, because the TX driver's drain
+       loads hung on it through the coupling capacitors. The image reflected
+       there returned from the mixers as an error that the trim could not
+       remove, and the termination switch's gate was tied to vdd.
+     - blocker
+     - The termination (one 104.5 ohm rppd) sits on the port side of the
+       coupling capacitors. The driver has current-source loads, and a
+       mode-driven switch in series between its couplings and port 1 opens
+       in receive mode, where a balance leg stands in for the driver's
+       output. The hybrid is refitted with the 0.18 pF that remains.
+     - ``if_blocks`` row port1_reflection (|Gamma_1| in both modes) and
+       ``hybrid`` row mixer_reflection_port1 (|Gamma_1 Gamma_m|), every
+       corner.
+   * - 14
+     - R_SW was 30 ohm at tt and 72 ohm at slow, read at a fixed 0.3 V, and
+       the reflection rows assumed port 4 at 110 ohm.
+     - blocker
+     - V_MIX comes from a servo that holds a replica of the switch at an
+       rppd target. The switches are 42 um, so V_MIX stays at or above
+       0.17 V at slow. The reflection rows use ports 1 and 4 and the mixer
+       as measured at the corner's own V_MIX.
+     - ``mixer_port`` row mixer_switch (27 to 36 ohm), ``hybrid`` rows
+       mixer_reflection_port1, mixer_reflection_port4 and
+       mixer_reflection_23, every corner.
+   * - 15
+     - Port 4 read 88 ohm at slow and 112 ohm at fast.
+     - serious
+     - The RX amplifier's input sinks are regulated so that a one-tenth
+       replica of one input half meets a drain target, and the replica's
+       source follows V_MIX, so the input conductance holds over corners.
+     - ``rx_zin`` row port4_reflection (|Gamma_4| in both modes), every
+       corner.
+   * - 16
+     - The mixers' PMOS halves never conducted.
+     - serious
+     - At the V_MIX of every corner their source-gate voltage stays near
+       |VTP|, so they are kept at a tenth of the NMOS to spare the LO line,
+       and the netlist says so.
+     - ``mixer_port`` at the three corners.
+   * - 17
+     - The trim bank's off bottom plates floated, so carry steps depended on
+       the code history.
+     - serious
+     - A PMOS pull-up per unit holds each released plate at vdd, and the
+       phase bench gives each code the settling that this needs.
+     - ``phase`` rows trim_step and trim_monotonic, every corner.
+   * - 18
+     - The TX cascode was in triode at fast, its gate at vdd.
+     - serious
+     - The cascode gate is the bias pin, 0.26 V above the reference diode.
+     - ``if_blocks`` prints casc_margin_v at every corner.
+   * - 19
+     - The LO duty cycle at the mixer gates was 54 to 56 % at slow and
+       about 44 % at fast.
+     - serious
+     - The CML-to-CMOS stage is AC-coupled into a self-biased first
+       inverter, which sits at its own threshold at every corner.
+     - ``lo_path`` prints the duty of every line at every corner.
+   * - 20
+     - iso_rx_db read the TX source's switching tail, not the circuit.
+     - serious
+     - Every source has an envelope that is exactly 0 or 1 outside its edge,
+       and a tone is read only in a window where every envelope is steady.
+     - ``tests/test_measure.py`` (a switching tail at the window's edge
+       reads the true leak, and a tanh envelope gives no window); ``top``.
+   * - 21
+     - rx_irr_db moved by 1 dB and tx_ssb_dbc by 3 dB as the window slid,
+       because the IF couplings settled over tens of nanoseconds.
+     - serious
+     - Each tone is fitted together with a cubic baseline, and the
+       couplings' corners sit near 24 MHz.
+     - ``tests/test_measure.py`` (a tone on an exponential drift reads back
+       within 0.1 dB); ``top``.
+   * - 22
+     - The phase bench read one rising edge, which the code's duty change
+       moved.
+     - serious
+     - The phase of the differential LO fundamental is read.
+     - ``tests/test_phase.py`` (a duty change reads no phase change);
+       ``phase``.
+   * - 23
+     - The sign-off used 200 to 234 CPU-minutes on schematics, with the
+       extracted core and faults still to come.
+     - serious
+     - Shorter runs that settle sooner, a trim search of two probes and
+       one check, a cheaper phase bench, faults aimed at AC benches, and an
+       extracted netlist with its fingers merged.
+     - CI's CPU log; the README gives each bench's time.
+   * - 24
+     - Bit 0 of a trim bank cannot be halved for the ABBA split.
+     - serious
+     - Bits 1 to 5 are split into two halves with their own switches; the I
+       and Q bit-0 units sit side by side at the common centre.
+     - ``lo_mix_core`` lvs and the ``core`` row on the extracted core.
