@@ -13,7 +13,7 @@ READ_NS = 1.0
 ON_SETTLE_NS = 1.8
 RELEASE_SETTLE_NS = 2.4
 RELEASE_DOUBLING_NS = 1.0
-EDGE_NS = 0.03
+EDGE_NS = 0.05
 MARK_NS = 0.001
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "phase_codes.inc")
 

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each design failure met on the way is kept here with its cause and its fix.
-The runs named are benches of ``signoff/keelmix.toml`` or the block benches
-beside them.
+Each design failure met on the way is kept here with its cause and its fix,
+and so is each row that is still open, with its best figure and what was
+tried. The runs named are benches of ``signoff/keelmix.toml`` or of
+``signoff/lo_mix_core.toml``, or block benches beside them.
 
 LO path
 -------
@@ -12,101 +13,172 @@ Latch output collapsed to about 20 mV
    The hold pair's gain was too low, so the divider's symmetric state was
    stable. The hold pair was widened and the latch current and loads raised.
 
+Divider did not start at fast
+   With the drawn core in place of the estimated line loads, the latches
+   free-ran too fast for a 4.0 GHz input at fast and did not start from a
+   supply ramp. quad_div now carries the load of its route to the core
+   (30 fF a line), and its buffer loads were raised to 1 kohm and 750 ohm,
+   which gives 6 dB of input margin at fast, at ss and 105 C, and at ss with
+   bcs passives.
+
 Trim-node inverter never switched
-   The mirror output of the CML-to-CMOS stage swung only 0.2 to 0.7 V. A
-   10 kohm rppd from each trim node back to the stage output now sets the DC
-   level, and more tail current and a wider PMOS mirror keep the output near
-   the inverter threshold at slow.
+   The mirror output of the CML-to-CMOS stage swung only 0.2 to 0.7 V. More
+   tail current and a wider PMOS mirror keep it near the inverter threshold.
+
+Duty cycle of 54 to 56 % at slow and 44 % at fast
+   The first inverter was biased straight from the mirror output, which sat
+   0.1 V off its threshold at slow and fast. The stage is now AC-coupled
+   (0.5 pF) into the first inverter, which biases itself through 10 kohm from
+   its own output. ``lo_path`` reads 49.4 to 50.6 % on every line at tt, slow,
+   fast and the four crossings on the schematic.
 
 Trim step of 0.36 to 0.45 deg
    The first full-swing inverter was too weak for the bank. A larger first
-   inverter, and switches of 1u fingers whose off capacitance scales with the
-   bit, brought the typical step to about 0.18 deg.
+   inverter, and switches whose off capacitance scales with the bit, brought
+   the typical step to about 0.18 deg.
 
 I/Q error of 3 to 4 deg
    The single-ended input left the two clock phases about 30 % apart in
    amplitude. A second differential buffer stage brought the divider to
    90.1 deg.
 
-Carry steps depend on history
-   At tt the only steps over 0.3 deg are the Q-side carries (7 to 8, 15 to
-   16, 31 to 32). The bottom plate of a bit that is switched off has no DC
-   path, so it keeps a voltage set by when the bit was last released, swings
-   below ground every LO cycle and creeps back up only through the off
-   switch. The off switch's capacitance follows that voltage. A static sweep
-   of codes 28 to 36 at 4 ns a code gave 0.336 deg at 31 to 32 going up and
-   0.214 deg going down at tt (0.389 and 0.175 deg at slow), and code 31 read
-   0.124 deg apart from the two directions. Not fixed yet, and trim_step and
-   trim_monotonic are pending. The fix found is a PMOS pull-up from each
-   bottom plate to vdd with its gate on the bit's code pin (one 0.15u/0.5u
-   finger a unit capacitor, about 35 kohm a unit), which conducts only while
-   the bit is off. In the same sweep it made the two directions agree within
-   0.002 deg and brought the carry step to 0.157 deg at tt and 0.203 deg at
-   slow, for about 0.5 mW more LO power. The released plates then need about
-   2 ns to charge at slow, so the phase bench must allow about 2 ns of
-   settling after each code (about 3 ns a code) once the pull-ups are in.
+Carry steps depended on history
+   The bottom plate of a bit that is switched off had no DC path, so it kept a
+   voltage set by when the bit was last released, and the off switch's
+   capacitance followed it. A static sweep of codes 28 to 36 gave 0.336 deg at
+   31 to 32 going up and 0.214 deg going down at tt. Each unit now has a
+   0.15u/0.5u PMOS pull-up to vdd with its gate on the bit's code pin, which
+   conducts only while the bit is off. The two directions then agree within
+   0.002 deg. The phase bench gives each code the settling that the pull-ups
+   need (``benches/gen_phase_codes.py``).
+
+Phase bench read one edge
+   The bench read the rising edges of lo_i_p and lo_q_p, and the code moves
+   the duty cycle too, so range and step read 8 to 15 % high. It now reads the
+   phase of each differential LO fundamental against its own divider output
+   (``keelmix/phase.py``), with a test that a duty change reads no phase
+   change.
 
 Phase post script took minutes
    A loop over crossings scaled with the square of the record length. It was
    rewritten with numpy and takes about 3 s.
 
+Drawn core: bit lines coupled between bits
+   The first drawing joined the units of each bit half by one M4 line under
+   the unit row, five lines at 0.42 um pitch along about 100 um. Extraction
+   found 9 to 25 fF between the lines of neighbouring bits, against 2 fF
+   units. A bit's step then depended on the state of its neighbour: on the
+   extracted core at tt the step from 7 to 8 read 0.326 deg and from 23 to 24
+   read -0.04 deg in a static sweep with 10 ns a code, and the sign-off run
+   read trim_step 0.383 deg and trim_monotonic -0.080 deg at tt. The units now
+   sit in groups of adjacent units (1, 1, 2, 4 and 8 units for bits 1 to 5,
+   mirrored about the centre), and each group has its own switch and pull-up
+   below it, whose drain strap and one riser per unit form the plate. The
+   plate wiring then grows with the group, and no plate runs beside another.
+   The largest coupling between plates is now below the 12 fF that the RF
+   and IF tracks carry. The phase bench at LO 2.3 GHz then reads 0.130 and
+   0.072 deg at tt, 0.170 and 0.097 deg at slow's process at 27 C and 1.2 V,
+   and 0.100 and 0.054 deg at fast's process at 27 C and 1.2 V (``signoff
+   sim signoff/keelmix.toml phase --at flo=2.3e9``). One unit with its own
+   switch for every unit would have done the same but tripled the core's
+   instances and doubled the phase bench's time.
+
+Phase bench stopped at fast
+   On the drawn core at fast, ngspice stopped with "timestep too small" at a
+   code edge (vtq4 at 95 ns). The code edges were lengthened from 30 to
+   50 ps.
+
+Trim at slow: LO driver runs out of bandwidth (open)
+   On the extracted core at slow (ss, -40 C, 1.08 V, wcs passives) the phase
+   stops rising above code 52 and falls again by 0.3 deg up to code 63, and
+   it still moves by 0.1 to 0.2 deg a period after several nanoseconds. A
+   static run with trim_q at 63 shows why: the first inverter's input swings
+   only 0.27 to 0.79 V and its output 0.15 to 0.88 V, close to a sine, so the
+   trim node acts as a first-order lag whose phase saturates with load, and
+   lo_q_p reaches only 0.87 V of the 1.08 V supply. The schematic, without
+   the drawn core's wiring, still switched fully there. trim_step and
+   trim_monotonic stay open at slow. The fix needs more drive from the
+   CML-to-CMOS stage into the first inverter, or one more inverter ahead of
+   the trim node, within the receive power budget, which has 1.2 mW left at
+   tt (rx_power 28.83 mW). Attempts so far: pull-ups (settled the history,
+   not the bandwidth), the grouped bank (removed the coupling, not the
+   bandwidth).
+
 RX amplifier
 ------------
 
 V_MIX fell to 0.21 V at slow
-   The PMOS mirror that biases the common-gate gates had only 0.13 V across
-   it at 1.08 V, so it left saturation and the gate voltage sagged. The input
-   devices and their replica were widened for a lower Vgs, the mirror was
-   widened to 48u/0.5u, and the drain resistors were cut to 400 ohm.
-   ``rx_zin`` now reads 0.267 V at slow and 0.389 V at fast.
+   The PMOS mirror that biased the common-gate gates had only 0.13 V across it
+   at 1.08 V. V_MIX now comes from a servo that holds a replica of the mixer
+   switch at an rppd target (R_SW = R_T / 48).
+
+Replica V_MIX 27 to 31 mV above the real one
+   The bridge currents entered the replica's source unbalanced, and one
+   replica resistor was 0.125 um wide. A symmetric four-and-four switch
+   chain, a sink of twice the source and replica resistors scaled in length
+   brought it to 3 to 6 mV.
+
+Bridge amplifier offset of 1.8 to 2.9 mV
+   The second stage's drain sat 0.4 V above the mirror diode (DIBL). A
+   cascode from a matched diode stack brought it to 0.55 to 0.9 mV.
+
+Input impedance left its band at the corners
+   With fixed currents port 4 read 81 to 122 ohm, because the sink current
+   followed V_MIX through DIBL (0.85 times at 0.15 V to 1.05 times at
+   0.45 V). A regulator now sets the sinks' gate so that a one-tenth replica
+   of one input half meets a drain target. ``rx_zin`` reads |Gamma_4| of 0.022
+   to 0.045 at tt, slow, fast and the four crossings.
+
+Start-up of 130 to 175 ns
+   While the sinks were off, the replica's source floated high and the servo
+   wound the common-gate gates down; V_MIX then collapsed and the replica
+   starved. A slew boost while the sinks' gate is low, a kick for a starved
+   replica, and a faster servo brought ``vmix_startup`` to 70 to 81 ns at tt,
+   slow and fast. At ss with bcs passives it still takes 126 ns (see
+   Crossed corners).
 
 Stability bench read nonsense
    The differential and common-mode injections had their signs swapped, and
    the injected current had the wrong sign in the double-injection formula.
    Both were corrected against a hand derivation of the formula.
 
-Input impedance leaves its band at the corners
-   ``rx_zin`` reads 100.0 ohm at tt but 88.2 ohm at slow and 112.2 ohm at
-   fast, in both modes, against 90 to 110 ohm. The loop's gm R products move
-   with temperature and the resistor corner under a fixed bias current.
-   Degenerating the input and second-stage devices, or a constant-gm bias,
-   is the likely fix. Not fixed yet.
-
 Loop bench did not get its cells
    signoff includes only the cells that a deck names, and the stability deck
-   names ``rx_amp_core`` and ``rx_fb``. The deck includes ``cells/rx_amp.sp``
+   names ``rx_amp_core`` and ``rx_fb``. The deck includes the cell files
    itself.
 
 TX driver
 ---------
 
-Driver drains fell to 0.30 V
-   PMOS current-source loads with a resistor to set the DC level were fragile
-   across corners. They were replaced with 100 ohm rppd loads, which also keep
-   port 1 nearly the same in both modes.
+Port 1 at 100 - j25 ohm, and a termination switch that never switched
+   The driver's 100 ohm drain loads reached port 1 through 8 pF couplings and
+   put 1.22 pF across it, and the switch's gate was tied to vdd. The
+   termination is now one rppd on the port side of the couplings, the driver
+   has current-source loads, and a series switch driven from the mode joins
+   the driver in transmit mode only, with a balance leg standing in for it
+   in receive mode. ``if_blocks`` reads |Gamma_1| of 0.020 to 0.054 at tt,
+   slow, fast and the four crossings.
 
-Port 1 at 124 ohm at slow
-   ``if_blocks`` reads port 1 at 100.8 ohm at tt, 124.0 ohm at slow and
-   93.2 ohm at fast, from the rppd corner and the switch's resistance. Not
-   fixed yet. The termination switch is held on in both modes so that port 1
-   stays terminated while the driver runs.
+Drains lost their level at slow
+   PMOS loads on a simple mirror drifted by 8 % against the input pair. The
+   loads now follow a 1/26 replica of the pair, and a slow loop holds the
+   drain common mode at the park level that receive mode also holds.
 
-Trimmed rejection stops at 35 dB
-   After trim the RX image at tt fell only 2.5 dB below its untrimmed level
-   (35.2 dB of rejection at code -9, TX 40.5 dBc). The cause is port 1's
-   termination, about 103 ohm at -14 deg in both modes. The TX driver's
-   100 ohm drain loads reach port 1 through the 8 pF coupling capacitors and
-   put 1.22 pF across it, which the hybrid's own port-1 shunt capacitor
-   already provides. The image that the hybrid sends to port 1 reflects,
-   returns through the mixers, and reaches port 4 almost at right angles to
-   the direction in which the phase trim moves the image, so the trim cannot
-   remove it. With an ideal 100 ohm port 1 the same macro reaches 58.8 dB
-   after trim. Not fixed yet: the port-1 termination resistors must shrink to
-   give 10 mS with the drain loads, and the hybrid must be refitted with the
-   termination's 1.22 pF taken out of its port-1 shunt. A hand-edited copy
-   with both changes gave 57.1 dB and 50.9 dBc at code -5 at tt. The
-   terminations need a reflection bound of about 0.06, not only a
-   magnitude tolerance, because 103 ohm at -14 deg meets +/-10 %.
+Cascode in triode at fast
+   The cascode's gate sat at vdd. It is now the bias pin, 0.26 V above the
+   reference diode, and ``if_blocks`` prints the margin at every corner
+   (0.07 V at ff with wcs passives, the smallest).
+
+Mode change kicked V_MIX by 20 to 36 mV
+   The driver's turn-on drew charge through port 1 before its drains had
+   settled. The series switch now closes 4 to 7 ns after tx_en rises, the
+   pair's gates get back the charge that their channels draw, and the drains
+   return to the level that they left. ``vmix_startup`` reads a kick of 1.0 to
+   1.4 mV that settles within 1 ns at every corner and crossing.
+
+RX and TX nulls apart at 100 mV drive
+   The undegenerated pair's distortion moved the TX null 0.73 ps from the RX
+   null at tt. The pair now has 25 ohm of degeneration each side.
 
 IF hybrid
 ---------
@@ -114,23 +186,133 @@ IF hybrid
 Lossless design equation
    The coupled-inductor values of Quadrelli et al. (Section III-B, eq. 7) gave
    99.4 deg between ports 2 and 3 and an amplitude error of 0.025 with the
-   Q = 10 loss, and no single section met the targets. The values are fitted
-   numerically by ``tools/fit_hybrid.py``, which settled on three sections.
+   Q = 10 loss. The values are fitted numerically by ``tools/fit_hybrid.py``,
+   which settled on three sections, and the fit now takes the mixer pair's
+   measured IF admittance and the sidebands after the receive trim as its
+   targets.
 
 Mixer IF nodes not held at 2xLO
-   A lower-loss fit left ports 2 and 3 at about 200 ohm at 4.0 to 4.6 GHz,
-   which undoes the large-capacitance gain expression. The fit now holds both
-   ports at or below 20 ohm there.
+   A lower-loss fit left ports 2 and 3 at about 200 ohm at 4.0 to 4.6 GHz. The
+   fit now holds both ports at or below 20 ohm there.
 
-Top bench
----------
+Top bench and measurement
+-------------------------
 
-Coherent window caught the start-up
-   The first wanted-tone run read a gain between 13 and 16 dB depending on
-   where its 20 ns window started, because the LO starts and the IF path
-   settles in the first 8 ns. The image reading settles later (about 12 ns),
-   so every receive window now starts at 11 to 12 ns.
+Isolation read the source's switching tail
+   iso_rx_db moved from 120 to 226 dB when the receive window ended 1 ns
+   earlier. Every source now has an envelope that is exactly 0 or 1 outside
+   its edge, and a tone is read only where every envelope is steady.
 
-Receive window overlapped the RF turn-off
-   The switch time was read at the middle of the tx_en edge, 50 ps after the
-   RF source starts to fade. The receive window now ends 1 ns before it.
+Rejection moved with the window
+   A differential offset at rxif settled over about 20 ns. Each tone is now
+   fitted together with a cubic baseline, and the couplings' corners sit
+   near 24 MHz.
+
+Trimmed rows at slow (open)
+-----------------------------
+
+The sign-off run before the grouped bank read rx_irr_trimmed 31.5 dB (slow,
+sample 1) and tx_ssb_trimmed 36.9 dBc (slow, sample 2). A scratch run that
+measured the image against the code at 27 C and 1.2 V and then at -40 C and
+1.08 V for sample 1 found no code better than 34 dB at either condition: the
+image's part across the trim line, which the phase trim cannot reach, was
+-34 dB. With the grouped bank, the same measurement at the slow corner reads
+an RX floor of -47.3 and -43.6 dB for samples 1 and 2, but a TX floor of
+-35.2 dB for sample 1, so TX at the RX code reads 34.8 dBc there. The LO
+driver's lack of bandwidth at slow (LO path) is the first suspect for both,
+as the LO lines do not reach full swing there. The figures of the final run
+are in the README.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that
+the specification's ranges allow: slow_hot (ss, 1.08 V, 105 C, wcs passives),
+fast_cold (ff, 1.32 V, -40 C, bcs), ss_bcs (ss, 1.08 V, -40 C, bcs) and
+ff_wcs (ff, 1.32 V, 105 C, wcs). The corners are in a scratch configuration
+that includes ``signoff/keelmix.toml`` and adds these four; the command was
+``signoff sim CONFIG BENCH --corner slow_hot,fast_cold,ss_bcs,ff_wcs
+--samples 0 -j 1`` for each bench below, with lo_mix_core drawn and
+extracted. The LO path figures are from the schematic, before the core was
+drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - slow_hot
+     - fast_cold
+     - ss_bcs
+     - ff_wcs
+     - Limit
+   * - mixer_port, R_SW (ohm)
+     - 34.3
+     - 28.3
+     - 27.5
+     - 35.2
+     - 27 to 36
+   * - rx_zin, |Gamma_4|
+     - 0.030
+     - 0.045
+     - 0.044
+     - 0.042
+     - 0.07
+   * - if_blocks, |Gamma_1|
+     - 0.051
+     - 0.054
+     - 0.051
+     - 0.054
+     - 0.07
+   * - if_blocks, cascode margin (V)
+     - 0.17
+     - 0.21
+     - 0.32
+     - 0.07
+     - above 0
+   * - hybrid, |Gamma_1 Gamma_m| (dB)
+     - -53.0
+     - -54.0
+     - -51.6
+     - -50.6
+     - -46
+   * - hybrid, |S23 Gamma_m| (dB)
+     - -50.7
+     - -56.8
+     - -54.2
+     - -48.8
+     - -46
+   * - stability, smallest phase margin (deg)
+     - 56.9
+     - 50.8
+     - 55.8
+     - 51.9
+     - 45
+   * - vmix_startup, V_MIX ready (ns)
+     - 93.5
+     - 62.4
+     - 126.4
+     - 76.1
+     - 100
+   * - vmix_startup, mode kick (mV)
+     - 1.4
+     - 1.2
+     - 1.0
+     - 1.2
+     -
+   * - lo_path (schematic), worst duty (%)
+     - 49.8 to 50.5
+     - 49.8 to 50.3
+     - 49.9 to 50.6
+     - 49.4 to 50.1
+     - 47 to 53
+   * - phase (schematic), largest step (deg)
+     - 0.282
+     - 0.117
+     - 0.199
+     - 0.154
+     - 0.3
+
+What failed at a crossing: V_MIX start-up at ss with bcs passives takes
+126 ns against the project's own 100 ns row. It is kept on the pending list
+as crossing_vmix_startup. Everything else met its row or limit at every
+crossing.

@@ -12,8 +12,8 @@ MOS = {
     "inv2_p": (2.5, 8, 0.13),
     "keep_n": (2.0, 1, 0.13),     # weak back-to-back pair xx1 xx2
     "keep_p": (2.0, 2, 0.13),
-    "switch": (1.5, 6, 0.13),     # trim switch, per unit capacitor
-    "pullup": (0.15, 1, 0.5),     # trim pull-up, per unit capacitor
+    "switch": (1.8, 5, 0.13),     # trim switch, per unit capacitor of its group
+    "pullup": (0.15, 1, 0.5),     # trim pull-up, per unit capacitor of its group
     "out_n": (3.0, 4, 0.13),      # output inverters xi5 xi6, each half
     "out_p": (3.0, 8, 0.13),
     "hold_n": (2.0, 1, 0.13),     # back-to-back pair xx3 xx4, each half
@@ -32,7 +32,7 @@ SITES = 16                        # units each side of the centre, the outermost
 EDGE = 53.5                       # half width of a bank row
 ROW = 11.2                        # bank row height
 Y_SWITCH, Y_PULLUP, Y_CAP = 1.2, 6.8, 9.6
-TRACK = [3.6 + 0.62 * k for k in range(5)]
+TRACK = [3.8 + 0.62 * k for k in range(5)]
 TRIM_WIDTH = 0.3                  # trim-node stubs and buses
 
 LAYERS = {
@@ -192,76 +192,71 @@ def exit_pad(canvas, x, y, outward):
     return (inner + outer) / 2
 
 
-def bit_of(site):
-    """Bit of a unit site, spread so that every bit has its centroid at the centre."""
-    if site == 0:
-        return 1
-    zeros = (abs(site) & -abs(site)).bit_length() - 1
-    return 5 - zeros
+# unit groups of one bank half: (bit, first site, units), mirrored about the centre site
+GROUPS = [(1, 0, 1), (2, 1, 1), (3, 2, 2), (4, 4, 4), (5, 8, 8)]
+
+
+def groups():
+    """Groups of adjacent units that share one bottom plate, each bit's groups centred on site 0."""
+    for bit, first, units in GROUPS:
+        if first == 0:
+            yield bit, 0, units
+            continue
+        yield bit, first, units
+        yield bit, -first - units + 1, units
 
 
 def bank_cell():
-    """One half of a trim bank (bits 1 to 5) with its row of units, switches and pull-ups."""
+    """One half of a trim bank (bits 1 to 5): groups of adjacent units, each with its own switch and pull-up."""
     c = Canvas("bank_half")
     supplies(c, -EDGE, EDGE)
-
-    # switches, pull-ups and their code tracks, centred under the row
-    finger, fingers, length = MOS["switch"]
-    width = sum(0.3 + fingers * 2 ** (bit - 1) * (length + 0.38) for bit in range(1, 6)) + 4 * 0.6
-    x, risers = -width / 2, {}
-    for bit in range(5, 0, -1):
-        risers[bit], switch = switch_pair(c, bit, 2 ** (bit - 1), x)
-        x += switch.width + 0.6
     for y in TRACK:
         c.wire("m2", -EDGE + 0.1, y, EDGE - 0.1, y)
+    for bit, first, units in groups():
+        xs = [(first + k) * PITCH for k in range(units)]
+        group_cell(c, xs, (xs[0] + xs[-1]) / 2, TRACK[bit - 1])
 
-    # unit row, dummies at both ends tied to the sheet
-    sites = range(-SITES, SITES + 1)
-    taps = {bit: [risers[bit]] for bit in risers}
-    for site in sites:
-        x = site * PITCH
-        unit(c, x, Y_CAP)
-        if abs(site) < SITES:
-            bit = bit_of(site)
-            c.via(x, bit_line(bit), "m4", "m5", bare=("m4", "m5"))
-            taps[bit].append(x)
-    for bit, xs in taps.items():
-        c.wire("m4", min(xs), bit_line(bit), max(xs), bit_line(bit), end=0.15)
+    # dummies at both ends tied to the sheet
     end = SITES * PITCH
+    for x in (-end, end):
+        unit(c, x, Y_CAP)
     c.box("tm1", -end - UNIT / 2 - 1.44, Y_CAP - 0.82, end + UNIT / 2 + 1.44, Y_CAP + 0.82)
     exit_pad(c, -end, Y_CAP, -1)
     exit_pad(c, end, Y_CAP, 1)
     return c
 
 
-def bit_line(bit):
-    return Y_CAP + 0.42 * (bit - 3)
-
-
-def switch_pair(c, bit, units, x, bit_y=None):
-    """Switch and pull-up of one bit; returns the x of its bottom-plate riser, and the switch."""
+def group_cell(c, xs, x_switch, track):
+    """Adjacent unit capacitors at xs that share one bottom plate, with the group's switch below
+    them and its pull-up, on the code track at height track. The plate is the switch's drain strap
+    and one riser to each unit, so a group's wiring grows with its units, and no plate net runs
+    beside another. Returns the x of the gate riser."""
+    units = len(xs)
     finger, fingers, length = MOS["switch"]
-    switch = Mos(c, "nmos", (finger, fingers * units, length), x, Y_SWITCH)
+    size = (finger, fingers * units, length)
+    switch = Mos(c, "nmos", size, x_switch - span(size) / 2, Y_SWITCH)
     finger, fingers, length = MOS["pullup"]
     pullup = Mos(c, "pmos", (finger, fingers * units, length), switch.gate_x[0] - 0.62, Y_PULLUP, flip=True)
+    risers = [x - 0.55 for x in xs]
     switch.reach("sources", 0.2)
     pullup.reach("sources", Y_PULLUP + 1.35)
-    low = switch.strap("drains", 0.45)
-    high = pullup.strap("drains", 0.45)
+    low = switch.strap("drains", 0.45, reach=risers)
+    high = pullup.strap("drains", 0.45, reach=risers)
 
     # gate riser with its code track
     gate = switch.gate_x[0]
-    c.wire("m1", gate, switch.gate_y, gate, pullup.gate_y, 0.16)
-    c.via(gate, TRACK[max(bit - 1, 0)], "m1", "m2", bare=("m2",))
+    c.wire("m1", gate, switch.gate_y, gate, pullup.gate_y, 0.26, end=0.08)
+    c.via(gate, track, "m1", "m2", bare=("m2",))
 
-    # bottom-plate riser
-    riser = pullup.drains[0]
-    top = bit_line(bit) if bit_y is None else bit_y
-    c.wire("m3", riser, low - 0.05, riser, top + 0.05)
-    for y in (low, high):
-        c.via(riser, y, "m2", "m3", bare=("m2", "m3"))
-    c.via(riser, top, "m3", "m4", bare=("m3", "m4"))
-    return riser, switch
+    # units, each with its riser into its own plate
+    top = Y_CAP - 0.84
+    for x, riser in zip(xs, risers):
+        unit(c, x, Y_CAP)
+        c.wire("m3", riser, low - 0.05, riser, top + 0.05)
+        for y in (low, high):
+            c.via(riser, y, "m2", "m3", bare=("m2", "m3"))
+        c.via(riser, top, "m3", "m5", bare=("m3", "m5"))
+    return gate
 
 
 def supplies(c, x0, x1):
@@ -272,19 +267,16 @@ def supplies(c, x0, x1):
 
 
 def bit0_cell():
-    """Bit 0 of one bank beside the centre line, with its end dummy and its trim stub."""
+    """Bit 0 of one bank beside the centre line, with its end dummy and its trim stub.
+    Its switch sits 0.4 um outward, clear of the other bank's bit 0 across the centre."""
     c = Canvas("bank_bit0")
     x = -PITCH / 2
-    unit(c, x, Y_CAP)
+    gate = group_cell(c, [x], x - 0.4, TRACK[0])
     unit(c, x - PITCH, Y_CAP)
-    riser, switch = switch_pair(c, 0, 1, -4.5, bit_y=Y_CAP - 1.5)
-    c.via(x, Y_CAP - 0.84, "m4", "m5", bare=("m4", "m5"))
-    c.wire("m4", x, Y_CAP - 0.84, x, Y_CAP - 1.5, end=0.15)
-    c.wire("m4", riser, Y_CAP - 1.5, x, Y_CAP - 1.5, end=0.15)
     c.box("tm1", x - PITCH - UNIT / 2 - 1.44, Y_CAP - 0.82, x + UNIT / 2 + 0.06, Y_CAP + 0.82)
     stub = exit_pad(c, x - PITCH, Y_CAP, -1)
     c.wire("m5", -EDGE, Y_CAP, stub, Y_CAP, TRIM_WIDTH)
-    c.wire("m2", -EDGE + 0.1, TRACK[0], switch.gate_x[0], TRACK[0], end=0.15)
+    c.wire("m2", -EDGE + 0.1, TRACK[0], gate, TRACK[0], end=0.15)
     return c
 
 
