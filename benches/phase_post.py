@@ -13,6 +13,7 @@ from keelmix.phase import figures, lags, phase_per_code  # noqa: E402
 from keelmix.record import RecordError, read  # noqa: E402
 
 COLUMNS = ["flo", "lo_i", "lo_q", "ref_i", "ref_q", "code_i", "code_q"]
+REPEATED = 100
 
 
 def progress(text):
@@ -25,7 +26,9 @@ def main():
         raise RecordError("SIGNOFF_DIR is not set")
     path = os.path.join(folder, "phase.dat")
     progress(f"reading {path}")
-    time, columns = read(path, COLUMNS)
+    # At fast the step collapses for a few samples at some code edges, long
+    # before the code's read window.
+    time, columns = read(path, COLUMNS, repeated=REPEATED)
     progress(f"{len(time)} rows up to {time[-1] * 1e9:.2f} ns")
 
     # Take the LO frequency from the deck's own column.

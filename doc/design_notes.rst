@@ -76,17 +76,31 @@ Drawn core: bit lines coupled between bits
    below it, whose drain strap and one riser per unit form the plate. The
    plate wiring then grows with the group, and no plate runs beside another.
    The largest coupling between plates is now below the 12 fF that the RF
-   and IF tracks carry. The phase bench at LO 2.3 GHz then reads 0.130 and
-   0.072 deg at tt, 0.170 and 0.097 deg at slow's process at 27 C and 1.2 V,
-   and 0.100 and 0.054 deg at fast's process at 27 C and 1.2 V (``signoff
-   sim signoff/keelmix.toml phase --at flo=2.3e9``). One unit with its own
-   switch for every unit would have done the same but tripled the core's
-   instances and doubled the phase bench's time.
+   and IF tracks carry. One unit with its own switch for every unit would
+   have done the same but tripled the core's instances and doubled the phase
+   bench's time.
+
+Trim range of 3.93 deg at fast
+   With the grouped bank and 9u of switch a unit, the sign-off run read
+   trim_range 3.933 deg at ff, 27 C, 1.2 V and LO 2.0 GHz. The switches are
+   now 7.2u a unit, whose smaller off capacitance gives a larger step. The
+   phase bench then reads a range of 4.49 deg there, and largest and smallest
+   steps at LO 2.3 GHz of 0.118 and 0.072 deg at tt, 0.153 and 0.095 deg at
+   slow's process at 27 C and 1.2 V, and 0.089 and 0.054 deg at fast's
+   process at 27 C and 1.2 V (``signoff sim signoff/keelmix.toml phase
+   --corner tt``, and likewise slow and fast).
 
 Phase bench stopped at fast
    On the drawn core at fast, ngspice stopped with "timestep too small" at a
-   code edge (vtq4 at 95 ns). The code edges were lengthened from 30 to
-   50 ps.
+   code edge (vtq4 at 95 ns), where bits 0 to 3 release and bit 4 turns on.
+   Lengthening the code edges from 30 to 50 ps helped until the switches
+   changed. Each code pin is now driven through 1 kohm, as a fuse latch
+   drives it, and the edges stay at 50 ps. ngspice then runs through, but
+   its step still collapses for a few samples at that edge, so that the
+   record holds samples with the same printed time. The phase post script
+   drops up to 100 such samples, keeping the last at each time, long before
+   the code's read window; the record reader still fails on a falling time
+   or on more repeats, and a test covers both.
 
 Trim at slow: LO driver runs out of bandwidth (open)
    On the extracted core at slow (ss, -40 C, 1.08 V, wcs passives) the phase

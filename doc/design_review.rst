@@ -203,8 +203,10 @@ results table names.
      - The trim bank's off bottom plates floated, so carry steps depended on
        the code history.
      - serious
-     - A PMOS pull-up per unit holds each released plate at vdd, and the
-       phase bench gives each code the settling that this needs.
+     - A PMOS pull-up finger per unit holds each released plate at vdd,
+       and the phase bench gives each code the settling that this needs. On
+       the drawn core, each group of adjacent units has its own switch and
+       pull-up, so that no plate line runs beside another's.
      - ``phase`` rows trim_step and trim_monotonic, every corner.
    * - 18
      - The TX cascode was in triode at fast, its gate at vdd.
@@ -251,6 +253,7 @@ results table names.
    * - 24
      - Bit 0 of a trim bank cannot be halved for the ABBA split.
      - serious
-     - Bits 1 to 5 are split into two halves with their own switches; the I
-       and Q bit-0 units sit side by side at the common centre.
+     - Bits 1 to 5 are split into two halves in mirrored rows, each half in
+       groups of adjacent units with their own switches; the I and Q bit-0
+       units sit side by side at the common centre.
      - ``lo_mix_core`` lvs and the ``core`` row on the extracted core.

@@ -7,10 +7,13 @@ class RecordError(ValueError):
     pass
 
 
-def read(path, names):
+def read(path, names, repeated=0):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the time axis and one array a requested vector.
+    Returns the time axis and one array a requested vector. Where the
+    simulator's step fell below the printed precision, several samples carry
+    the same time; up to `repeated` of them are dropped, keeping the last at
+    each time. More than that, or a time that falls, is an error.
     """
     try:
         with open(path) as handle:
@@ -36,7 +39,13 @@ def read(path, names):
         raise RecordError(f"{path}: unparsed value ({error})") from error
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path}: value not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
         raise RecordError(f"{path}: time does not increase")
+    same = int(np.count_nonzero(step == 0))
+    if same > repeated:
+        raise RecordError(f"{path}: time does not increase ({same} repeated samples)")
+    if same:
+        table = table[np.append(step > 0, True)]
+    time = table[:, 0]
     return time, [table[:, columns.index(name.lower())] for name in names]

@@ -12,7 +12,7 @@ MOS = {
     "inv2_p": (2.5, 8, 0.13),
     "keep_n": (2.0, 1, 0.13),     # weak back-to-back pair xx1 xx2
     "keep_p": (2.0, 2, 0.13),
-    "switch": (1.8, 5, 0.13),     # trim switch, per unit capacitor of its group
+    "switch": (1.8, 4, 0.13),     # trim switch, per unit capacitor of its group
     "pullup": (0.15, 1, 0.5),     # trim pull-up, per unit capacitor of its group
     "out_n": (3.0, 4, 0.13),      # output inverters xi5 xi6, each half
     "out_p": (3.0, 8, 0.13),
@@ -156,6 +156,7 @@ class Mos:
             self.canvas.via(column, y, "m1", layer, bare=(layer,))
         xs = list(columns) + list(reach)
         middle, span = (min(xs) + max(xs)) / 2, max(max(xs) - min(xs) + 0.3, 0.8)
+        middle = round(middle / 0.005) * 0.005    # 5 nm drawing grid
         self.canvas.box(layer, middle - span / 2, y - 0.1, middle + span / 2, y + 0.1)
         return y
 

@@ -197,3 +197,22 @@ def test_short_stretch_gives_no_window():
     tx_env = ramp(time, 20e-9)
     with pytest.raises(record.RecordError, match="no window"):
         tone.steady_window(time, [1 - tx_env, tx_env], 20e-9, 6e-9, (1, 0))
+
+
+def test_repeated_times_are_dropped_up_to_a_count(tmp_path):
+    path = tmp_path / "repeated.dat"
+    path.write_text("time v(out)\n0 0\n1e-9 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    time, (out,) = record.read(path, ["v(out)"], repeated=2)
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert list(out) == [0, 3, 4]
+    with pytest.raises(record.RecordError, match="repeated"):
+        record.read(path, ["v(out)"], repeated=1)
+    with pytest.raises(record.RecordError, match="does not increase"):
+        record.read(path, ["v(out)"])
+
+
+def test_falling_time_fails_however_many_repeats(tmp_path):
+    path = tmp_path / "falling.dat"
+    path.write_text("time v(out)\n0 0\n2e-9 1\n1e-9 2\n")
+    with pytest.raises(record.RecordError, match="does not increase"):
+        record.read(path, ["v(out)"], repeated=10)
