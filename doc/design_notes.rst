@@ -225,17 +225,30 @@ Rejection moved with the window
 Trimmed rows at slow (open)
 -----------------------------
 
-The sign-off run before the grouped bank read rx_irr_trimmed 31.5 dB (slow,
-sample 1) and tx_ssb_trimmed 36.9 dBc (slow, sample 2). A scratch run that
-measured the image against the code at 27 C and 1.2 V and then at -40 C and
-1.08 V for sample 1 found no code better than 34 dB at either condition: the
-image's part across the trim line, which the phase trim cannot reach, was
--34 dB. With the grouped bank, the same measurement at the slow corner reads
-an RX floor of -47.3 and -43.6 dB for samples 1 and 2, but a TX floor of
--35.2 dB for sample 1, so TX at the RX code reads 34.8 dBc there. The LO
-driver's lack of bandwidth at slow (LO path) is the first suspect for both,
-as the LO lines do not reach full swing there. The figures of the final run
-are in the README.
+Best figures, from the sign-off run that the README names: rx_irr_trimmed
+32.2 to 35.5 dB and tx_ssb_trimmed 34.3 to 41.4 dBc over the three slow
+samples, against 38; tt and fast meet both with 6 dB or more to spare.
+
+What was found and tried:
+
+1. Before the core was drawn, port 1's reactive termination left an image
+   that the trim could not reach. The termination and the hybrid were
+   rebuilt (TX driver, above). A scratch bench with an ideal LO then read
+   floors of -46 to -49 dB for the mixers, hybrid and IF blocks at slow, so
+   the IF side alone no longer limits the row. The first sign-off on the
+   drawn core still read 31.5 dB.
+2. A scratch run that measured the image against the code at 27 C and 1.2 V
+   and then at -40 C and 1.08 V for one sample found no code better than
+   34 dB at either condition, with the bank lines of the first drawing
+   coupled. With the grouped bank, the same measurement at the slow corner
+   read an RX floor (the part of the image across the trim line) of -47.3
+   and -43.6 dB for two samples, so the phase trim could reach the row at
+   the corner itself.
+3. The held code misses because the phase of a code changes between 27 C,
+   1.2 V and the slow corner: at 1.08 V the LO chain of the drawn core does
+   not give full-swing edges at the trim nodes (LO path, above), so the
+   phase per code, and the phase at large codes above all, moves with the
+   corner. The fix is the same as for trim_step and is not built yet.
 
 Crossed corners
 ---------------
@@ -243,12 +256,10 @@ Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossings that
 the specification's ranges allow: slow_hot (ss, 1.08 V, 105 C, wcs passives),
 fast_cold (ff, 1.32 V, -40 C, bcs), ss_bcs (ss, 1.08 V, -40 C, bcs) and
-ff_wcs (ff, 1.32 V, 105 C, wcs). The corners are in a scratch configuration
-that includes ``signoff/keelmix.toml`` and adds these four; the command was
-``signoff sim CONFIG BENCH --corner slow_hot,fast_cold,ss_bcs,ff_wcs
---samples 0 -j 1`` for each bench below, with lo_mix_core drawn and
-extracted. The LO path figures are from the schematic, before the core was
-drawn.
+ff_wcs (ff, 1.32 V, 105 C, wcs). ``tools/crossings.toml`` includes
+``signoff/keelmix.toml`` and adds these four corners; the command was
+``signoff sim tools/crossings.toml BENCH --corner
+slow_hot,fast_cold,ss_bcs,ff_wcs --samples 0 -j 1`` for each bench below.
 
 .. list-table::
    :header-rows: 1
@@ -313,12 +324,18 @@ drawn.
      - 1.0
      - 1.2
      -
-   * - lo_path (schematic), worst duty (%)
-     - 49.8 to 50.5
-     - 49.8 to 50.3
-     - 49.9 to 50.6
-     - 49.4 to 50.1
+   * - lo_path, duty of the four lines at code zero (%)
+     - 41.8 to 52.8
+     - 49.7 to 50.0
+     - 43.4 to 48.3
+     - 49.3 to 49.8
      - 47 to 53
+   * - lo_path, quad_div's CML swing (V)
+     - 0.23
+     - 0.52
+     - 0.29
+     - 0.52
+     -
    * - phase (schematic), largest step (deg)
      - 0.282
      - 0.117
@@ -326,7 +343,18 @@ drawn.
      - 0.154
      - 0.3
 
-What failed at a crossing: V_MIX start-up at ss with bcs passives takes
-126 ns against the project's own 100 ns row. It is kept on the pending list
-as crossing_vmix_startup. Everything else met its row or limit at every
-crossing.
+The phase row is from the schematic, before the core was drawn (the same
+command on a configuration with the schematic core); every other row is with
+the core drawn and extracted.
+
+What failed at a crossing:
+
+- V_MIX start-up at ss with bcs passives takes 126 ns against the project's
+  own 100 ns row. It is on the pending list as crossing_vmix_startup.
+- At both crossings with 1.08 V (slow_hot, ss_bcs), the LO lines of the drawn
+  core leave the 47 to 53 % duty window, and quad_div's CML swing falls to
+  0.23 and 0.29 V. This is the LO driver's lack of bandwidth at low supply
+  that holds trim_step and trim_monotonic open at slow (LO path, above). It is
+  on the pending list as crossing_lo_duty.
+
+Everything else met its row or limit at every crossing.

@@ -20,52 +20,96 @@ at 27 °C and 1.2 V.
         trim_i[5:0], trim_q[5:0] ►│ (trim banks)          rf± shared        │      │
                                   └─────────────────────────────────────────┼──────┘
   rf± ◄──► mixer pair                                       if_hybrid ports 2 and 3
-  txif± ─► tx_driver ─(AC coupling)─► hybrid port 1 (termination)
+  txif± ─► tx_driver ─(AC coupling, termination switch)─► hybrid port 1 (termination)
   rxif± ◄─ rx_amp ◄─────────────────── hybrid port 4
 ```
 
 The passive network (RF port, mixers, hybrid and the port-1 termination) is
-one DC net at V_MIX, about 0.33 V at typical, which the RX amplifier's
-common-gate input sets in both modes. The RX amplifier keeps its loop and its
-input termination in transmit mode, and a current-steering switch outside the
-loop mutes rxif.
+one DC net at V_MIX, which the RX amplifier's common-gate input sets in both
+modes. A servo holds a replica of the mixer switch at an rppd target, so that
+the switch resistance R_SW stays at 27 to 36 Ω at every corner; V_MIX then
+moves with the corner (0.19 V at slow, 0.32 V at tt, 0.42 V at fast). The RX
+amplifier keeps its loop and its input termination in transmit mode, and a
+current-steering switch outside the loop mutes rxif.
+
+`signoff` is the tool that signs the project off; it is installed on the
+machine and the project needs it. Only a last line of `SIGNOFF PASS` is
+signed off.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes
-from one whole run of `signoff run signoff/keelmix.toml`, the sign-off that
-`make test` runs. The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V,
-−40 °C, wcs passives) and fast (ff, 1.32 V, 105 °C, bcs passives), with
-nominal devices unless the row names mismatch samples. Each row names the
-bench that made it. Rows not yet met are on `signoff/pending` with their
-figures and reasons, and the Design notes keep the causes found so far.
+The figures below come from one whole run of `signoff run
+signoff/keelmix.toml` on 2026-12-21 (ended 10:16 UTC, 22.6 minutes on 8
+cores, 165 CPU-minutes), on the tree of commit 3f7d812, and from `signoff run
+signoff/lo_mix_core.toml` on the same tree. In every bench that contains
+lo_mix_core, the core is the drawn and extracted one (capacitance only); the
+other blocks (quad_div, rx_amp, tx_driver, if_hybrid) are not drawn and are
+simulated from their schematics. The Source column says which. The corners
+are tt (1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs passives) and fast (ff,
+1.32 V, 105 °C, bcs passives), with nominal devices unless the row names
+mismatch samples. Rows not yet met are on `signoff/pending` with their
+figures and causes, and the Design notes keep what was found and tried.
 
-| Row | Limit | tt | slow | fast | Bench | Status |
-|---|---|---|---|---|---|---|
-| function (smaller of RX rejection and TX suppression, codes zero) | ≥ 28 dB | 32.7 | 27.0 | 33.8 | top | met at tt only |
-| rx_irr_untrimmed, worst of 10 mismatch samples | ≥ 28 dB | 25.9 | | | top | pending |
-| rx_irr_trimmed, worst of 3 samples | ≥ 38 dB | 34.6 | 31.8 | 37.4 | trim | pending |
-| tx_ssb_trimmed, worst of 3 samples | ≥ 38 dBc | 33.6 | 26.7 | 37.6 | trim | pending |
-| trim_range at 27 °C and 1.2 V, smaller of LO 2.0 and 2.3 GHz | ≥ 4 deg | 9.96 | 12.5 | 7.05 | phase | met |
-| trim_step, larger of LO 2.0 and 2.3 GHz | ≤ 0.3 deg | 0.332 | 0.527 | 0.184 | phase | pending |
-| trim_monotonic, smaller of LO 2.0 and 2.3 GHz | ≥ 0 deg | 0.112 | −0.033 | 0.061 | phase | pending |
-| rx_gain | ≥ 12 dB | 16.7 | 18.1 | 15.3 | top | met |
-| rx_power at LO 2.3 GHz, trim_q at 63 | ≤ 30 mW | 25.5 | | | top | met |
-| iso_rx | ≥ 25 dB | 120.3 | 121.7 | 118.9 | top | met |
-| iso_tx | ≥ 25 dB | 128.1 | 121.2 | 131.2 | top | met |
-| rx_amp_stability, worse of both modes | ≥ 45 deg | 129.9 | 116.2 | 155.7 | stability | met |
-| lo_startup | ≤ 100 ns | 21.2 | 26.0 | 28.2 | startup | met |
-| rx_nf (stretch), `.noise` estimate | ≤ 10 dB | 13.1 | 12.6 | 14.3 | noise | missed, gates nothing |
-| mixer_reflection_port4 (own row) | ≤ −46 dB | −52.9 | −35.8 | −52.0 | hybrid | pending |
-| mixer_reflection_23 (own row) | ≤ −46 dB | −67.8 | −44.0 | −58.0 | hybrid | pending |
-| model_agreement, rx_irr_band_model, tx_ssb_band_model | | | | | model | not built |
+| Row | Limit | tt | slow | fast | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt, smaller of RX rejection and TX suppression, codes zero | ≥ 28 dB | 43.2 | | | top | extracted core | met |
+| function, the same at every corner | ≥ 28 dB | 43.2 | 32.0 | 47.0 | top | extracted core | met |
+| rx_irr_untrimmed, worst of 10 mismatch samples | ≥ 28 dB | 30.2 | | | top | extracted core | met |
+| rx_irr_trimmed, worst of 3 samples | ≥ 38 dB | 44.2 | 32.2 | 45.4 | trim | extracted core | open at slow |
+| tx_ssb_trimmed, worst of 3 samples | ≥ 38 dBc | 51.7 | 34.3 | 53.3 | trim | extracted core | open at slow |
+| trim_range at 27 °C and 1.2 V, smaller of LO 2.0 and 2.3 GHz | ≥ 4 deg | 6.05 | 7.73 | 4.49 | phase | extracted core | met |
+| trim_step, larger of LO 2.0 and 2.3 GHz | ≤ 0.3 deg | 0.118 | 0.370 | 0.081 | phase | extracted core | open at slow |
+| trim_monotonic, smaller of LO 2.0 and 2.3 GHz | ≥ 0 deg | 0.064 | −0.238 | 0.045 | phase | extracted core | open at slow |
+| rx_gain | ≥ 12 dB | 17.5 | 17.2 | 16.5 | top | extracted core | met |
+| rx_power at LO 2.3 GHz, trim_q at 63 | ≤ 30 mW | 28.8 | | | top | extracted core | met |
+| iso_rx | ≥ 25 dB | 166.1 | 198.9 | 132.4 | top | extracted core | met |
+| iso_tx | ≥ 25 dB | 135.1 | 127.2 | 144.6 | top | extracted core | met |
+| rx_amp_stability, smallest margin of every loop and mode | ≥ 45 deg | 53.4 | 50.3 | 58.4 | stability | schematic | met |
+| lo_startup | ≤ 100 ns | 23.4 | 28.0 | 21.2 | startup | extracted core | met |
+| rx_nf (stretch), `.noise` estimate | ≤ 10 dB | 14.1 | 13.6 | 14.7 | noise | schematic | missed, gates nothing |
+| model_agreement, rx_irr_band_model, tx_ssb_band_model | | | | | model | | not built |
+| mixer_switch (own row), R_SW | 27 to 36 Ω | 31.2 | 33.2 | 29.1 | mixer_port | schematic | met |
+| port1_reflection (own row), worse mode | ≤ 0.07 | 0.020 | 0.045 | 0.050 | if_blocks | schematic | met |
+| port4_reflection (own row), worse mode | ≤ 0.07 | 0.025 | 0.022 | 0.042 | rx_zin | schematic | met |
+| mixer_reflection_port1 (own row) | ≤ −46 dB | −83.5 | −57.5 | −58.0 | hybrid | schematic | met |
+| mixer_reflection_port4 (own row) | ≤ −46 dB | −81.4 | −64.0 | −59.8 | hybrid | schematic | met |
+| mixer_reflection_23 (own row) | ≤ −46 dB | −75.0 | −54.1 | −60.2 | hybrid | schematic | met |
+| vmix_startup (own row) | ≤ 100 ns | 70.0 | 81.1 | 81.2 | vmix_startup | schematic | met |
+| core_skew (lo_mix_core.toml), I-to-Q error, clocks in exact quadrature | ±1 deg | 0.003 | −0.071 | −0.001 | core | extracted core | met |
 
-The trim bench fused code differences between −26 and +6 (fuse words 0 to 384) over
-the nine sample and corner runs. The untrimmed rejection of the ten mismatch
-samples spans 25.9 to 43.2 dB.
+`signoff run signoff/lo_mix_core.toml` ends SIGNOFF PASS: DRC, LVS and
+extraction of the drawn core pass, the core_skew row is met, and its planted
+fault fails LVS as it must. `signoff run signoff/keelmix.toml` ends SIGNOFF
+OPEN once the pending list matches: the rows open at slow and the model rows
+are on it.
+
+The trim search fused code differences between −18 and +32 over the nine
+sample and corner runs. The LO duty cycle at the mixer gates of the drawn
+core reads 49.6 to 50.0 % at tt, 43.2 to 49.2 % at slow and 49.6 to 49.8 % at
+fast (`signoff sim signoff/keelmix.toml lo_path --corner tt,slow,fast
+--samples 0`, same tree).
 
 After a run, the figures are in `build/signoff/keelmix/report.json` and
 `build/signoff/keelmix/spec/values.csv`.
+
+### CPU time
+
+Each run is one ngspice thread. The run above took, by bench, in minutes of
+single-thread run time:
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| trim | 9 (3 samples at each corner) | 62.9 |
+| top | 13 (3 corners and 10 samples at tt) | 52.6 |
+| phase | 12 | 46.9 |
+| startup | 3 | 7.5 |
+| stability, if_blocks, vmix_startup, noise, hybrid, rx_zin, mixer_port | 3 each | 2.8 |
+| core (`signoff/lo_mix_core.toml`) | 3 | 2.1 |
+
+The whole sign-off with both configurations, the extraction and the two
+planted faults stays within about 180 CPU-minutes, against a budget of 240.
+The longest run is one trim search and hold (slow, sample 3), 8.2 minutes.
+CI prints these times for every run.
 
 ## Setting up and running
 
@@ -77,27 +121,26 @@ make test
 ```
 
 `make setup` installs the Python packages. `make test` runs the unit tests of
-the measurement and trim code, then `signoff run` on every configuration in
-`signoff/`. A whole sign-off took 28 minutes on 8 cores in CI, and its runs used 200 CPU
-minutes in all. The longest run was one trim search and hold (fast corner,
-sample 1), 9 minutes. The phase sweep is the largest share (85 minutes of
-single-thread runs), then the trim (72 minutes) and the top bench
-(41 minutes).
-CI prints these times for every run. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
-on `signoff/pending`, which CI prints.
+the measurement and trim code, then `signoff run` on each configuration in
+`signoff/`: `signoff/keelmix.toml`, the macro, and `signoff/lo_mix_core.toml`,
+the drawn core alone. Before either, it draws the
+core into `build/gds/` and extracts it into `build/extracted/` (`make
+extracted`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item is on `signoff/pending`, which CI prints.
 
 While you design, `make sim BENCH=top CORNER=slow` runs one bench at one
-corner, and `make blocks` runs the block benches that lock no row (hybrid,
-rx_zin, mixer_port, if_blocks and lo_path) at all three corners.
+corner, and `make blocks` runs the block benches that lock no row at all three
+corners. `make png` redraws the layout picture in `doc/`.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 with the shared library libngspice | every simulation, the trim search drives libngspice |
-| IHP SG13G2 PDK (`ihp-sg13g2` under `$PDK_ROOT`) | sg13_lv MOS, rppd, rsil, cap_cmim and cparasitic models |
-| signoff | sign-off: corners, mismatch, rows and the pending list |
+| ngspice 45 with the shared library libngspice | every simulation; the trim search drives libngspice |
+| IHP SG13G2 PDK (`ihp-sg13g2` under `$PDK_ROOT`) | sg13_lv MOS, rppd, cap_cmim and cparasitic models, the kit's PCells and rule decks |
+| KLayout with its Python module | draws lo_mix_core from the kit's PCells (`layout/lo_mix_core.py`), DRC, the layout picture |
+| Magic and Netgen | extraction with capacitance only, and LVS, as signoff runs them |
+| signoff | sign-off: corners, mismatch, rows, DRC, LVS, extraction and the pending list |
 | Python 3 with numpy and pytest | measurement code, benches' post scripts, trim search, tests |
 | GNU make | drives everything |
 
@@ -112,33 +155,92 @@ rx_zin, mixer_port, if_blocks and lo_path) at all three corners.
 | txif_p, txif_n | input | TX IF, 300 MHz, from a 100 Ω differential source, AC-coupled inside |
 | tx_en | input | 1 selects transmit, 0 receive (CMOS level) |
 | trim_i[5:0], trim_q[5:0] | input | phase trim codes, static CMOS levels |
-| ib_div, ib_rx, ib_tx | input | 100 µA bias currents into diode-connected NMOS references |
+| ib_div, ib_rx, ib_tx | input | 100 µA bias currents; ib_div and ib_rx sink into diode-connected NMOS references, ib_tx into a resistor string |
 
 The fuse word is {trim_q, trim_i}. Only one code is non-zero after trim, so
 the signed difference d = trim_q − trim_i runs from −63 to +63. A code on
 trim_q delays the Q phase. Power-down is done by removing the bias currents
 and the 2×LO.
 
+The ib_tx pin sits at 0.70 to 0.92 V over the corners, because its current
+runs through the TX driver's bias string to the reference diode; the string
+also sets the driver's cascode gate and the level at which both modes hold
+the driver's drains. The macro contains no logic beyond the mode inverters
+and the TX switch timing; the trim codes and tx_en are plain CMOS inputs.
+
+### Port 1 termination in each mode
+
+Port 1 of the hybrid carries a 103 Ω rppd termination on the port side of the
+TX driver's coupling capacitors, and a termination switch between the driver
+and the port. In receive mode the termination switch is open and a balance
+leg (8 kΩ and 0.12 pF each side) is on. Port 1 then sees its termination and
+the leg, which together make a resistive 100 Ω. The idle driver and its
+coupling capacitors are cut off from the hybrid, so the image that reaches
+port 1 is absorbed there and never reaches txif. In transmit mode the switch
+closes and the leg opens. The driver's current enters port 1, where the
+termination makes it a 100 Ω Norton source, and the driver's own output
+conductance takes the leg's place, so port 1 reads the same in both modes.
+The switch closes about 4 to 7 ns after tx_en rises, once the driver has
+settled, and opens as soon as tx_en falls, before the driver turns off.
+
+## Drawn core
+
+lo_mix_core (both LO drivers with their trim banks and both mixers) is drawn
+by `layout/lo_mix_core.py` from the kit's PCells. Each final driver and mixer
+switch is split into two halves in an I Q Q I order, and the four trim banks
+sit in rows in the order I Q Q I above and below the two rows of bit-0 units,
+so that I and Q share one centroid. Within a row, each bit's unit groups are
+mirrored about the centre, with a dummy unit at each end. The I and Q bit-0
+units sit side by side at the centre. Each group of adjacent units has its own
+switch and pull-up below it, so that no bottom plate runs beside another.
+The core measures 229 × 158 µm.
+
+![lo_mix_core](doc/lo_mix_core.png)
+
+`make extracted` extracts the core with capacitance only and merges the
+fingers that Magic writes one by one into multiplied instances
+(`layout/merge_fingers.py`), which keeps the netlist exact. Every bench of
+`signoff/keelmix.toml` simulates that extracted core. The other blocks are
+simulated from their schematics.
+
 ## Benches
 
 | Bench | What it runs |
 |---|---|
-| top | Whole macro with codes zero. A wanted-tone run (2.45 GHz, LO 2.15 GHz) switches from receive to transmit at 32 ns, an image-tone run (1.85 GHz) uses the same LO start and window, and a 15 ns run at LO 2.3 GHz with trim_q at 63 gives the receive power. Gain, rejection, suppression and isolation come from coherent 20 ns windows on a 50 MHz grid (`benches/top_post.py`). |
-| trim | The production trim on transistors (`benches/trim.py`). It injects only the image, measures three codes at 27 °C and 1.2 V, fits a parabola to the image power and walks to the smallest neighbour, then holds the code at the corner's temperature and supply. |
-| phase | The LO path with the mixer pair as load. The code difference is stepped from −63 to +63 in one transient, 1.5 ns a code (`benches/phase_post.py`). |
-| stability | RX amplifier loop gain by double injection, differential and common mode, in both modes. |
+| top | Whole macro with codes zero. A wanted-tone run (2.45 GHz, LO 2.15 GHz) switches from receive to transmit, an image-tone run (1.85 GHz) uses the same LO start, and a short run at LO 2.3 GHz with trim_q at 63 gives the receive power. Each tone is fitted with a cubic baseline in a window where every source's envelope is exactly on or off (`benches/top_post.py`). |
+| trim | The production trim on transistors (`benches/trim.py`). It injects only the image, measures two codes at 27 °C and 1.2 V, computes the null of the line through them, checks the code there with one more measurement and walks only if it lies off the line, then holds the code at the corner's temperature and supply. |
+| phase | The LO path with the mixer pair as load. Both banks step together from 0 to 63 in one transient, each code with the settling that its released units need, and the phase of each differential LO fundamental is read against its own divider output (`benches/phase_post.py`). |
+| stability | Loop gain by double injection: the RX amplifier's differential and common-mode loops, the V_MIX servo and the sink regulator in both modes, and the TX driver's drain-level loop in transmit mode. |
 | startup | Supply ramp of 10 ns with the 2×LO running, until the four LO phases are full swing and in order (`benches/startup_post.py`). |
-| noise | `.noise` of the receive path with the LO drivers held in one phase. ngspice has no periodic noise analysis, so the figure is an estimate. |
-| hybrid | The hybrid alone at 300 MHz, at tt, slow (wcs capacitors) and fast (bcs). Locks no row. |
-| rx_zin | The RX amplifier's input impedance at 300 MHz with tx_en at 0 and 1. Locks no row. |
+| vmix_startup | Supply and bias ramp until V_MIX is within 1 mV, and the kick of V_MIX at the change to transmit. |
+| noise | `.noise` of the receive path with the LO lines held by sources. ngspice has no periodic noise analysis, so the figure is an estimate. |
+| hybrid | The hybrid at 300 MHz with ports 1 and 4 and the mixer's IF port as measured at the corner's own V_MIX, and the reflection products. |
+| rx_zin | The RX amplifier's input at 300 MHz with tx_en at 0 and 1. |
+| mixer_port | The mixer switch resistance R_SW at the corner's V_MIX. |
+| if_blocks | Port 1 in both modes, the TX driver's currents, cascode margin and turn-on kick. |
+| mixer_ports | The mixer pair's IF admittance, which the hybrid fit takes (no row). |
+| lo_path | Duty cycle of every LO line, I/Q error, swing and current at one LO frequency (no row). |
+| core | `signoff/lo_mix_core.toml`: the extracted core alone, I/Q skew of the LO fundamentals at the mixer gates with clocks in exact quadrature. |
 
 The hybrid's values are fitted by `tools/fit_hybrid.py`, which writes
 `cells/if_hybrid.sp`. The phase bench's code schedule `benches/phase_codes.inc`
-is written by `benches/gen_phase_codes.py`.
+is written by `benches/gen_phase_codes.py`. Both files say so in their
+headers.
+
+## Planted faults
+
+Each configuration carries one planted fault, a patch that the sign-off
+applies to a copy and that must make the named check fail:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/mute_inside_loop.patch` | the RX mute moved inside the amplifier's loop, so that port 4 is no longer terminated in transmit mode | the port4_reflection row (`rx_zin`) |
+| `tests/faults/crossed_trim_bits.patch` | bit 3 of the I and Q codes crossed between the banks in the layout script | LVS of lo_mix_core |
 
 ## Documents
 
 The Design review in `doc/` keeps the faults found in the plan before design
-work, with the test or run that covers each. The Design notes keep every
-design failure met on the way, with its cause and its fix, and the causes
-found for the rows that are still pending.
+work and in the review of the first cut, with the test or run that covers
+each. The Design notes keep every design failure met on the way, with its
+cause and its fix, the rows still open with what was tried, and the crossed
+corners.
