@@ -111,12 +111,24 @@ Trim at slow: LO driver runs out of bandwidth (open)
    trim node acts as a first-order lag whose phase saturates with load, and
    lo_q_p reaches only 0.87 V of the 1.08 V supply. The schematic, without
    the drawn core's wiring, still switched fully there. trim_step and
-   trim_monotonic stay open at slow. The fix needs more drive from the
-   CML-to-CMOS stage into the first inverter, or one more inverter ahead of
-   the trim node, within the receive power budget, which has 1.2 mW left at
-   tt (rx_power 28.83 mW). Attempts so far: pull-ups (settled the history,
-   not the bandwidth), the grouped bank (removed the coupling, not the
-   bandwidth).
+   trim_monotonic stay open at slow.
+
+   Two scratch runs on the extracted core narrow the cause. With ideal CML
+   clocks of 0.36 V swing (quad_div's own swing at slow) and trim_q at 63,
+   the CML-to-CMOS output swings 0.12 to 0.74 V, the 0.5 pF coupling passes
+   0.48 V of it to the first inverter, and the trim node swings only 0.21 to
+   0.82 V; lo_q_p then toggles by 0.18 V only. At ss, -40 C and 1.08 V the
+   two thresholds add up to about the supply, so the self-biased inverter
+   has little gain at 2.3 GHz and acts as a linear stage. Weakening the two
+   back-to-back pairs tenfold (L of 1.3 um) made it worse (lo_q_p 0.13 V,
+   lo_i_p 0.45 V), so the pairs are not the cause. quad_div's swing falls
+   further at ss and 105 C (0.23 V). The fix needs a near rail-to-rail
+   signal at the first inverter's input, from more CML-to-CMOS swing or a
+   small self-biased inverter ahead of it, within the receive power budget,
+   which has 1.2 mW left at tt (rx_power 28.80 mW); a pre-inverter of
+   8u/12u on each of the four lines would cost about that much. Not built
+   yet. Work on the trim so far: pull-ups (settled the history, not the
+   bandwidth), the grouped bank (removed the coupling, not the bandwidth).
 
 RX amplifier
 ------------

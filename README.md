@@ -106,10 +106,11 @@ single-thread run time:
 | stability, if_blocks, vmix_startup, noise, hybrid, rx_zin, mixer_port | 3 each | 2.8 |
 | core (`signoff/lo_mix_core.toml`) | 3 | 2.1 |
 
-The whole sign-off with both configurations, the extraction and the two
-planted faults stays within about 180 CPU-minutes, against a budget of 240.
-The longest run is one trim search and hold (slow, sample 3), 8.2 minutes.
-CI prints these times for every run.
+`.ci/run` on a clean clone of the same tree, with an empty HOME, ran the
+unit tests, the drawing and extraction, both configurations and both planted
+faults in 22.6 minutes on 8 cores and 161 CPU-minutes in all (the budget is
+240); there the longest run was one trim search and hold (slow, sample 1),
+8.0 minutes. CI prints these times for every run.
 
 ## Setting up and running
 
