@@ -152,7 +152,7 @@ Input impedance left its band at the corners
    With fixed currents port 4 read 81 to 122 ohm, because the sink current
    followed V_MIX through DIBL (0.85 times at 0.15 V to 1.05 times at
    0.45 V). A regulator now sets the sinks' gate so that a one-tenth replica
-   of one input half meets a drain target. ``rx_zin`` reads |Gamma_4| of 0.022
+   of one input half meets a drain target. ``rx_zin`` reads \|Gamma_4\| of 0.022
    to 0.045 at tt, slow, fast and the four crossings.
 
 Start-up of 130 to 175 ns
@@ -182,7 +182,7 @@ Port 1 at 100 - j25 ohm, and a termination switch that never switched
    termination is now one rppd on the port side of the couplings, the driver
    has current-source loads, and a series switch driven from the mode joins
    the driver in transmit mode only, with a balance leg standing in for it
-   in receive mode. ``if_blocks`` reads |Gamma_1| of 0.020 to 0.054 at tt,
+   in receive mode. ``if_blocks`` reads \|Gamma_1\| of 0.020 to 0.054 at tt,
    slow, fast and the four crossings.
 
 Drains lost their level at slow
@@ -288,13 +288,13 @@ slow_hot,fast_cold,ss_bcs,ff_wcs --samples 0 -j 1`` for each bench below.
      - 27.5
      - 35.2
      - 27 to 36
-   * - rx_zin, |Gamma_4|
+   * - rx_zin, \|Gamma_4\|
      - 0.030
      - 0.045
      - 0.044
      - 0.042
      - 0.07
-   * - if_blocks, |Gamma_1|
+   * - if_blocks, \|Gamma_1\|
      - 0.051
      - 0.054
      - 0.051
@@ -306,13 +306,13 @@ slow_hot,fast_cold,ss_bcs,ff_wcs --samples 0 -j 1`` for each bench below.
      - 0.32
      - 0.07
      - above 0
-   * - hybrid, |Gamma_1 Gamma_m| (dB)
+   * - hybrid, \|Gamma_1 Gamma_m\| (dB)
      - -53.0
      - -54.0
      - -51.6
      - -50.6
      - -46
-   * - hybrid, |S23 Gamma_m| (dB)
+   * - hybrid, \|S23 Gamma_m\| (dB)
      - -50.7
      - -56.8
      - -54.2

@@ -110,10 +110,10 @@ cases. Each was checked by the shortest run that shows it.
    * - 10
      - The mixer's IF port impedance moves with R_SW over corners, and the
        budget had no term for it. With the hybrid's 2-3 isolation the mixer's
-       reflection becomes a sideband term |S23 Gamma_m|, and with port 4's
-       tolerance a term |Gamma_4 Gamma_m|. ``mixer_port`` measures R_SW at
+       reflection becomes a sideband term \|S23 Gamma_m\|, and with port 4's
+       tolerance a term \|Gamma_4 Gamma_m\|. ``mixer_port`` measures R_SW at
        34.6, 71.9 and 27.3 ohm at tt, slow and fast, so Gamma_m reaches 0.34
-       at slow and |Gamma_4 Gamma_m| is -35.8 dB there.
+       at slow and \|Gamma_4 Gamma_m\| is -35.8 dB there.
      - serious
      - Both terms are rows of the project's own configuration, held to
        -46 dB, and the hybrid is fitted with the mixer's port impedance at
@@ -170,8 +170,8 @@ results table names.
        mode-driven switch in series between its couplings and port 1 opens
        in receive mode, where a balance leg stands in for the driver's
        output. The hybrid is refitted with the 0.18 pF that remains.
-     - ``if_blocks`` row port1_reflection (|Gamma_1| in both modes) and
-       ``hybrid`` row mixer_reflection_port1 (|Gamma_1 Gamma_m|), every
+     - ``if_blocks`` row port1_reflection (\|Gamma_1\| in both modes) and
+       ``hybrid`` row mixer_reflection_port1 (\|Gamma_1 Gamma_m\|), every
        corner.
    * - 14
      - R_SW was 30 ohm at tt and 72 ohm at slow, read at a fixed 0.3 V, and
@@ -190,13 +190,13 @@ results table names.
      - The RX amplifier's input sinks are regulated so that a one-tenth
        replica of one input half meets a drain target, and the replica's
        source follows V_MIX, so the input conductance holds over corners.
-     - ``rx_zin`` row port4_reflection (|Gamma_4| in both modes), every
+     - ``rx_zin`` row port4_reflection (\|Gamma_4\| in both modes), every
        corner.
    * - 16
      - The mixers' PMOS halves never conducted.
      - serious
      - At the V_MIX of every corner their source-gate voltage stays near
-       |VTP|, so they are kept at a tenth of the NMOS to spare the LO line,
+       \|VTP\|, so they are kept at a tenth of the NMOS to spare the LO line,
        and the netlist says so.
      - ``mixer_port`` at the three corners.
    * - 17
