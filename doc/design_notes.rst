@@ -127,7 +127,18 @@ Trim at slow: LO driver runs out of bandwidth (open)
    small self-biased inverter ahead of it, within the receive power budget,
    which has 1.2 mW left at tt (rx_power 28.80 mW); a pre-inverter of
    8u/12u on each of the four lines would cost about that much. Not built
-   yet. Work on the trim so far: pull-ups (settled the history, not the
+   yet.
+
+   A scratch run on the schematic core with the extracted wire loads added
+   by hand (57 fF on each trim node, 42 fF on each LO line, 29, 17 and 13 fF
+   on the inner nodes) reproduces the failure: with ideal 0.36 V clocks at
+   slow and trim_q at 63, lo_q_p stays below 0.02 V. With a 6u/9u
+   self-biased inverter ahead of each first inverter, the CML-to-CMOS output
+   swings 0.08 to 0.97 V, the trim node 0.26 to 1.01 V and lo_q_p 0.31 to
+   1.12 V: the lines toggle but miss the low rail, and the core draws
+   1.33 mA more at tt (1.6 mW), more than the budget leaves. The chain needs
+   resizing as a whole (first inverter, bank load and pre-inverter together)
+   against the receive power. Work on the trim so far: pull-ups (settled the history, not the
    bandwidth), the grouped bank (removed the coupling, not the bandwidth).
 
 RX amplifier
