@@ -106,11 +106,12 @@ single-thread run time:
 | stability, if_blocks, vmix_startup, noise, hybrid, rx_zin, mixer_port | 3 each | 2.8 |
 | core (`signoff/lo_mix_core.toml`) | 3 | 2.1 |
 
-`.ci/run` on a clean clone of the same tree, with an empty HOME, ran the
-unit tests, the drawing and extraction, both configurations and both planted
-faults in 22.6 minutes on 8 cores and 161 CPU-minutes in all (the budget is
-240); there the longest run was one trim search and hold (slow, sample 1),
-8.0 minutes. CI prints these times for every run.
+`.ci/run` on a clean clone with an empty HOME (commit 28b9fbb, whose
+circuits, benches and layout are those of 3f7d812) ran the unit tests, the
+drawing and extraction, both configurations and both planted faults in
+20.2 minutes on 8 cores and 141 CPU-minutes in all, against a budget of 240;
+there the longest run was one trim search and hold (slow, sample 1),
+6.7 minutes. CI prints these times for every run.
 
 ## Setting up and running
 
