@@ -38,8 +38,8 @@ def main():
 
     rows = lags(time, columns[1:], freq)
     phase = phase_per_code(rows)
-    drift = max(row[5] for row in rows)
     worst = max(rows, key=lambda row: row[5])
+    drift = worst[5]
     progress(f"flo {freq / 1e9:.3f} GHz, {len(rows)} windows, phase at -63, 0, +63: "
              f"{phase[-63]:.3f}, {phase[0]:.3f}, {phase[63]:.3f} deg")
     progress(f"largest change over the last period {drift:.4f} deg, at code ({worst[0]}, {worst[1]})")

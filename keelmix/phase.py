@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from .edges import rising
 from .record import RecordError
 
 CODES = range(64)
@@ -53,12 +54,9 @@ def windows(time, code_i, code_q):
 
 def check_frequency(time, reference, freq):
     """Fail unless the reference toggles at freq within 1 %."""
-    level = 0.5 * (np.max(reference) + np.min(reference))
-    above = reference > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(index) < 3:
+    crossings = rising(time, reference, 0.5 * (np.max(reference) + np.min(reference)))
+    if len(crossings) < 3:
         raise RecordError("the reference does not toggle")
-    crossings = time[index]
     period = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
     if abs(period * freq - 1) > 0.01:
         raise RecordError(f"reference period {period:.4e} s does not match {freq:.4e} Hz")
