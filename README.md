@@ -66,8 +66,8 @@ figures and causes, and the Design notes keep what was found and tried.
 | iso_tx | ≥ 25 dB | 135.1 | 127.2 | 144.6 | top | extracted core | met |
 | rx_amp_stability, smallest margin of every loop and mode | ≥ 45 deg | 53.4 | 50.3 | 58.4 | stability | schematic | met |
 | lo_startup | ≤ 100 ns | 23.4 | 28.0 | 21.2 | startup | extracted core | met |
-| rx_nf (stretch), `.noise` estimate | ≤ 10 dB | 14.1 | 13.6 | 14.7 | noise | schematic | missed, gates nothing |
-| model_agreement, rx_irr_band_model, tx_ssb_band_model | | | | | model | | not built |
+| rx_nf (stretch), `.noise` estimate | ≤ 10 dB | 14.1 | 13.6 | 14.7 | noise | schematic | missed, gates nothing, pending |
+| model_agreement, rx_irr_band_model, tx_ssb_band_model | | | | | model | model (Verilog-A) | not built, pending |
 | mixer_switch (own row), R_SW | 27 to 36 Ω | 31.2 | 33.2 | 29.1 | mixer_port | schematic | met |
 | port1_reflection (own row), worse mode | ≤ 0.07 | 0.020 | 0.045 | 0.050 | if_blocks | schematic | met |
 | port4_reflection (own row), worse mode | ≤ 0.07 | 0.025 | 0.022 | 0.042 | rx_zin | schematic | met |
