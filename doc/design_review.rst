@@ -257,3 +257,9 @@ results table names.
        groups of adjacent units with their own switches; the I and Q bit-0
        units sit side by side at the common centre.
      - ``lo_mix_core`` lvs and the ``core`` row on the extracted core.
+   * - 25
+     - The README claimed a power-down state, gave no 2×LO drive level, and
+       listed the band-edge rows only as not built.
+     - serious
+     - The README and the pending list now say what is true.
+     - None, the change is to documents alone.

@@ -67,7 +67,8 @@ figures and causes, and the Design notes keep what was found and tried.
 | rx_amp_stability, smallest margin of every loop and mode | ≥ 45 deg | 53.4 | 50.3 | 58.4 | stability | schematic | met |
 | lo_startup | ≤ 100 ns | 23.4 | 28.0 | 21.2 | startup | extracted core | met |
 | rx_nf (stretch), `.noise` estimate | ≤ 10 dB | 14.1 | 13.6 | 14.7 | noise | schematic | missed, gates nothing, pending |
-| model_agreement, rx_irr_band_model, tx_ssb_band_model | | | | | model | model (Verilog-A) | not built, pending |
+| model_agreement | | | | | model | model (Verilog-A) | not built, pending |
+| rx_irr_band_model, tx_ssb_band_model | ≥ 38 dB, ≥ 38 dBc | | | | model | model (Verilog-A) | not built, pending. On transistors the code held at slow already fails 38 dB at 2.6 GHz, in receive and in transmit, as it does at 2.45 GHz. |
 | mixer_switch (own row), R_SW | 27 to 36 Ω | 31.2 | 33.2 | 29.1 | mixer_port | schematic | met |
 | port1_reflection (own row), worse mode | ≤ 0.07 | 0.020 | 0.045 | 0.050 | if_blocks | schematic | met |
 | port4_reflection (own row), worse mode | ≤ 0.07 | 0.025 | 0.022 | 0.042 | rx_zin | schematic | met |
@@ -151,7 +152,7 @@ corners. `make png` redraws the layout picture in `doc/`.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| lo2x | input | 2×LO clock, 4.0 to 4.6 GHz, single-ended from a 50 Ω source, terminated and AC-coupled inside |
+| lo2x | input | 2×LO clock, 4.0 to 4.6 GHz, a 0 dBm sine from a 50 Ω source (6 dB of input margin), terminated and AC-coupled inside |
 | rf_p, rf_n | inout | RF port, 100 Ω differential, DC at V_MIX, AC-coupled outside the macro |
 | rxif_p, rxif_n | output | RX IF, 300 MHz, into 1 kΩ ∥ 0.5 pF differential |
 | txif_p, txif_n | input | TX IF, 300 MHz, from a 100 Ω differential source, AC-coupled inside |
@@ -161,8 +162,11 @@ corners. `make png` redraws the layout picture in `doc/`.
 
 The fuse word is {trim_q, trim_i}. Only one code is non-zero after trim, so
 the signed difference d = trim_q − trim_i runs from −63 to +63. A code on
-trim_q delays the Q phase. Power-down is done by removing the bias currents
-and the 2×LO.
+trim_q delays the Q phase.
+
+The macro has no power-down state. Its self-biased LO inverters keep
+conducting when the bias currents and the 2×LO are removed, so you power it
+down by switching vdd off.
 
 The ib_tx pin sits at 0.70 to 0.92 V over the corners, because its current
 runs through the TX driver's bias string to the reference diode; the string
