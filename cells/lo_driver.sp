@@ -2,50 +2,58 @@
 .include trim_bank.sp
 .subckt lo_driver in_p in_n out_p out_n t0 t1 t2 t3 t4 t5 vbn vdd vss
 
-* CML to CMOS, c_p in phase with in_p
+* CML to CMOS, c_p in phase with in_n
+* The pre-inverter turns it back, so out_p stays in phase with in_p.
 * 12u pair, low overdrive leaves the tail its headroom at 1.08 V
-xcp1 dp in_p tp vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xcp2 c_p in_n tp vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xcp1 dp in_n tp vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xcp2 c_p in_p tp vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 * wide mirror, its low source-gate voltage leaves the pair headroom at 1.08 V
 xcp3 dp dp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 xcp4 c_p dp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
-* 10x reference, 1 mA, stays in strong inversion at 1.08 V and -40 C.
-* 0.8 mA raised the step at slow by 16 %.
-xcp5 tp vbn vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+* 6x reference, 0.6 mA
+* The stage drives only the pre-inverter's gate. More current raised its swing
+* but loaded the divider, whose swing then fell at ss and 105 C.
+xcp5 tp vbn vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
-* CML to CMOS, c_n in phase with in_n
-xcn1 dn in_n tn vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xcn2 c_n in_p tn vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* CML to CMOS, c_n in phase with in_p
+xcn1 dn in_p tn vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xcn2 c_n in_n tn vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xcn3 dn dn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 xcn4 c_n dn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
-xcn5 tn vbn vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+xcn5 tn vbn vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
 * mirror output level
 * 10 kohm to the diode node keeps each mirror output centred in its swing
 xrd1 c_p dp vss rppd w=0.5u l=20u
 xrd2 c_n dn vss rppd w=0.5u l=20u
 
-* coupling to the trim-node inverters
-* 0.5 pF against about 0.15 pF of inverter gate
+* coupling to the pre-inverters
+* 0.5 pF against about 60 fF of gate and plate
 xcc1 c_p g_p cap_cmim w=18.26u l=18.26u
 xcc2 c_n g_n cap_cmim w=18.26u l=18.26u
 
-* inverter self-bias
-* The coupling capacitor blocks the mirror's DC imbalance. Biasing the inverter
-* straight from the mirror output left it 0.1 V off its threshold at slow and
-* fast (55 and 44 % duty). 10 kohm also keeps the feedback current small
-* against the input swing, so that it does not slow the trim-node edges.
-xrf1 k_n g_p vss rppd w=0.5u l=20u
-xrf2 k_p g_n vss rppd w=0.5u l=20u
+* self-biased pre-inverters
+* At ss, -40 C and 1.08 V the two thresholds add up to about the supply, so
+* a self-biased inverter has little gain at 2.3 GHz. A small one ahead of the
+* trim-node driver swings near rail to rail there, and the driver then
+* switches fully. 16u/24u keeps the code-63 duty within 47 % at ss and 105 C,
+* where 8u/12u read 41 %.
+xia1n h_p g_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xia1p h_p g_p vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xia2n h_n g_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xia2p h_n g_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+* 10 kohm from each output to its own input, small against the input swing
+xrf1 h_p g_p vss rppd w=0.5u l=20u
+xrf2 h_n g_n vss rppd w=0.5u l=20u
 
-* first full-swing inverters, trim nodes
-* About 100 ohm of rppd between each inverter and its trim node carries much
-* of the step. The step at slow is then 2.2 times the step of the ff process at
-* 27 C and 1.2 V, against 2.5 times with the inverter alone.
-xi1n a_n g_p vss vss sg13_lv_nmos w=36u l=0.13u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
-xi1p a_n g_p vdd vdd sg13_lv_pmos w=54u l=0.13u ng=18 as=11.16p ad=10.26p ps=67.44u pd=60.84u
-xi2n a_p g_n vss vss sg13_lv_nmos w=36u l=0.13u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
-xi2p a_p g_n vdd vdd sg13_lv_pmos w=54u l=0.13u ng=18 as=11.16p ad=10.26p ps=67.44u pd=60.84u
+* trim-node drivers
+* About 100 ohm of rppd between each driver and its trim node carries much of
+* the step, which then drifts little with temperature and supply.
+* 24u/36u: the step at slow stays near 0.2 deg, and the range at fast above 4 deg.
+xi1n a_n h_p vss vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+xi1p a_n h_p vdd vdd sg13_lv_pmos w=36u l=0.13u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
+xi2n a_p h_n vss vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+xi2p a_p h_n vdd vdd sg13_lv_pmos w=36u l=0.13u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
 xrs1 a_n k_n vss rppd w=4u l=1.5u
 xrs2 a_p k_p vss rppd w=4u l=1.5u
 xbank_n k_n t0 t1 t2 t3 t4 t5 vdd vss trim_bank

@@ -102,7 +102,7 @@ Phase bench stopped at fast
    the code's read window; the record reader still fails on a falling time
    or on more repeats, and a test covers both.
 
-Trim at slow: LO driver runs out of bandwidth (open)
+Trim at slow: LO driver ran out of bandwidth
    On the extracted core at slow (ss, -40 C, 1.08 V, wcs passives) the phase
    stops rising above code 52 and falls again by 0.3 deg up to code 63, and
    it still moves by 0.1 to 0.2 deg a period after several nanoseconds. A
@@ -111,7 +111,7 @@ Trim at slow: LO driver runs out of bandwidth (open)
    trim node acts as a first-order lag whose phase saturates with load, and
    lo_q_p reaches only 0.87 V of the 1.08 V supply. The schematic, without
    the drawn core's wiring, still switched fully there. trim_step and
-   trim_monotonic stay open at slow.
+   trim_monotonic were open at slow.
 
    Two scratch runs on the extracted core narrow the cause. With ideal CML
    clocks of 0.36 V swing (quad_div's own swing at slow) and trim_q at 63,
@@ -126,8 +126,7 @@ Trim at slow: LO driver runs out of bandwidth (open)
    signal at the first inverter's input, from more CML-to-CMOS swing or a
    small self-biased inverter ahead of it, within the receive power budget,
    which has 1.2 mW left at tt (rx_power 28.80 mW); a pre-inverter of
-   8u/12u on each of the four lines would cost about that much. Not built
-   yet.
+   8u/12u on each of the four lines would cost about that much.
 
    A scratch run on the schematic core with the extracted wire loads added
    by hand (57 fF on each trim node, 42 fF on each LO line, 29, 17 and 13 fF
@@ -138,8 +137,29 @@ Trim at slow: LO driver runs out of bandwidth (open)
    1.12 V: the lines toggle but miss the low rail, and the core draws
    1.33 mA more at tt (1.6 mW), more than the budget leaves. The chain needs
    resizing as a whole (first inverter, bank load and pre-inverter together)
-   against the receive power. Work on the trim so far: pull-ups (settled the history, not the
-   bandwidth), the grouped bank (removed the coupling, not the bandwidth).
+   against the receive power. Work on the trim before that: pull-ups
+   (settled the history, not the bandwidth), the grouped bank (removed the
+   coupling, not the bandwidth).
+
+   Fix: a self-biased pre-inverter of 16u/24u now sits between each coupling
+   capacitor and its trim-node driver, which is 24u/36u and DC-coupled. The
+   pre-inverter's input swings about 0.5 V at slow, and its output near rail
+   to rail, so the driver switches fully and the trim node sees full-swing
+   edges at every corner. The CML-to-CMOS tails fell from 1 mA to 0.6 mA,
+   because the stage now drives only the pre-inverter's gate. On the drawn
+   and extracted core, ``signoff sim signoff/keelmix.toml phase --corner
+   tt,slow,fast`` reads a largest step of 0.180 deg at slow and LO 2.3 GHz
+   (0.155 deg at slow's process at 27 C and 1.2 V), a smallest step of
+   0.043 deg at fast and LO 2.0 GHz, and a smallest range of 4.57 deg at
+   fast's process at 27 C, 1.2 V and LO 2.0 GHz. ``lo_path`` reads 48.3 to
+   50.1 % duty on every line at tt, slow and fast, at codes 0 and 63, and
+   15.26 mA for the divider and drivers at tt, against 15.56 mA before.
+
+   A first cut with an 8u/12u pre-inverter and 0.8 mA tails met the locked
+   corners, but at ss, 105 C and 1.08 V its code-63 duty read 41 to 44 %.
+   Its 0.5 V input left it little gain there, and more tail current did not
+   help: the CML-to-CMOS stage then loaded the divider, whose swing fell from
+   0.23 to 0.16 V. The larger pre-inverter with smaller tails reads 47.0 %.
 
 RX amplifier
 ------------

@@ -5,9 +5,11 @@ import pya
 MOS = {
     "pair": (2.0, 6, 0.13),       # CML-to-CMOS stage xcp1 xcp2
     "mirror": (3.0, 8, 0.13),     # xcp3 xcp4
-    "tail": (2.5, 8, 0.13),       # xcp5
-    "inv1_n": (3.0, 12, 0.13),    # first inverter xi1, trim-node driver
-    "inv1_p": (3.0, 18, 0.13),
+    "tail": (2.0, 6, 0.13),       # xcp5
+    "pre_n": (2.0, 8, 0.13),      # pre-inverter xia1
+    "pre_p": (2.0, 12, 0.13),
+    "inv1_n": (3.0, 8, 0.13),     # trim-node driver xi1
+    "inv1_p": (3.0, 12, 0.13),
     "inv2_n": (2.5, 4, 0.13),     # second inverter xi3
     "inv2_p": (2.5, 8, 0.13),
     "keep_n": (2.0, 1, 0.13),     # weak back-to-back pair xx1 xx2
@@ -22,6 +24,7 @@ MOS = {
     "mix_p": (2.0, 1, 0.13),
 }
 RPPD = {"level": (0.5, 20.0), "bias": (0.5, 20.0), "series": (4.0, 1.5)}   # xrd, xrf, xrs: w, l
+FEED_X = -18.0                    # trim-node feed, chain coordinates
 COUPLING = 18.26                  # xcc side
 UNIT = 1.14                       # trim unit capacitor side
 UNIT_LENGTH = 1.145               # 1.14 x 1.14 is under the 1.30 um2 MIM minimum (MIM.f)
@@ -498,40 +501,61 @@ def resistor(c, key, x, y):
 
 
 def chain_cell():
-    """One chain of an LO driver: CML-to-CMOS half, coupling, first inverter and trim-node resistors.
-    Returns the cell and the x of its two pair inputs, the one on the d side first."""
+    """One chain of an LO driver: CML-to-CMOS half, coupling, pre-inverter, trim-node driver and
+    its resistors. Returns the cell and the x of its two pair inputs, the one on the d side first."""
     c = Canvas("lo_chain")
 
-    # series resistor, bias resistor and the trim node between them
-    trim, a_end = resistor(c, "series", -16.0, 11.9)
+    # series resistor and the trim node below it; bias resistor on the outer edge
+    trim, a_end = resistor(c, "series", -14.5, 11.9)
     bias_low, bias_high = resistor(c, "bias", -20.5, 11.9)
-    c.box("m1", bias_low[0] - 0.23, 11.47, trim[0], 11.77)
+    c.box("m1", FEED_X - 0.3, 11.47, trim[0], 11.77)
 
-    # first inverter
-    inv1_n = Mos(c, "nmos", MOS["inv1_n"], -16.0, Y_INV1)
+    # pre-inverter on the outer side, trim-node driver beside it
+    pre_n = Mos(c, "nmos", MOS["pre_n"], -18.8, Y_INV1)
+    inv1_n = Mos(c, "nmos", MOS["inv1_n"], -11.9, Y_INV1)
     y_p = inv1_n.top + 2.96
-    inv1_p = Mos(c, "pmos", MOS["inv1_p"], -16.0, y_p, flip=True)
+    pre_p = Mos(c, "pmos", MOS["pre_p"], -18.8, y_p, flip=True)
+    inv1_p = Mos(c, "pmos", MOS["inv1_p"], -11.9, y_p, flip=True)
     top = inv1_p.top + 0.45
     tap(c, "p", -19.0, Y_INV1 - 1.3, 0, Y_INV1 - 0.9)
     tap(c, "n", -19.0, top + 0.45, 0, top + 0.85)
     c.box("nwell", -19.3, y_p - 0.31, 0, top + 1.09)
-    inv1_n.reach("sources", Y_INV1 - 1.1)
-    inv1_p.reach("sources", top + 0.65)
+    implant(c, [pre_p, inv1_p])
+    for device in (pre_n, inv1_n):
+        device.reach("sources", Y_INV1 - 1.1)
+    for device in (pre_p, inv1_p):
+        device.reach("sources", top + 0.65)
     inv1_n.strap("drains", 0.45)
     inv1_p.strap("drains", 0.45)
-    g_x = inv1_n.gate_x[2]
-    c.wire("m1", g_x, inv1_n.gate_y, g_x, inv1_p.gate_y, 0.16)
+    pre_p.strap("drains", 0.45)
+    low = pre_n.strap("drains", 0.45, reach=[bias_low[0]])
+
+    # pre-inverter output h: drain column, the driver's gates, the bias resistor's foot
+    g_x, h_x, gate_x = pre_n.gate_x[-1], pre_n.drains[0], inv1_n.gate_x[2]
+    for device, x in ((pre_n, g_x), (inv1_n, gate_x)):
+        upper = pre_p if device is pre_n else inv1_p
+        c.wire("m1", x, device.gate_y, x, upper.gate_y, 0.16)
+    h_y = Y_INV1 + 4.6
+    c.wire("m3", h_x, low, h_x, pre_p.top + 0.45)
+    for y in (low, pre_p.top + 0.45, h_y):
+        c.via(h_x, y, "m2", "m3", bare=("m2", "m3"))
+    c.wire("m2", h_x, h_y, gate_x, h_y, end=0.15)
+    c.via(gate_x, h_y, "m1", "m2", bare=("m2",))
+    c.wire("m2", bias_low[0], low, bias_low[0], bias_low[1])
+    c.via(bias_low[0], bias_low[1], "m1", "m2", bare=("m2",))
+
+    # driver output down to the series resistor
     out = inv1_n.drains[0]
     c.wire("m3", out, a_end[1], out, top)
     for y in (top, Y_INV1 - 0.45):
         c.via(out, y, "m2", "m3", bare=("m2", "m3"))
     c.via(out, a_end[1], "m1", "m3")
 
-    # coupling capacitor, bottom plate on the inverter input
+    # coupling capacitor, bottom plate on the pre-inverter input
     plate = 27.2
     c.pcell("cmim", {"w": f"{COUPLING}u", "l": f"{COUPLING}u"}, -19.16, plate + 0.6)
-    c.via(g_x, inv1_n.gate_y + 0.6, "m1", "m3")
-    c.wire("m3", g_x, inv1_n.gate_y + 0.6, g_x, plate + 0.6)
+    c.via(g_x, pre_n.gate_y + 0.6, "m1", "m3")
+    c.wire("m3", g_x, pre_n.gate_y + 0.6, g_x, plate + 0.6)
     c.via(g_x, plate + 0.6, "m3", "m5")
     c.via(bias_high[0], bias_high[1], "m1", "m4")
     c.box("m5", bias_high[0] - 0.31, bias_high[1] - 0.31, -19.5, bias_high[1] + 0.31)
@@ -546,7 +570,7 @@ def chain_cell():
     tail = Mos(c, "nmos", MOS["tail"], -15.0, Y_CML)
     pair_d = Mos(c, "nmos", MOS["pair"], -8.5, Y_CML)
     pair_c = Mos(c, "nmos", MOS["pair"], -4.5, Y_CML)
-    y_p = tail.top + 2.96
+    y_p = Y_CML + 5.46            # pmos row level with the well ties
     load_d = Mos(c, "pmos", MOS["mirror"], -9.6, y_p, flip=True)
     load_c = Mos(c, "pmos", MOS["mirror"], -4.8, y_p, flip=True)
     top = load_d.top + 0.45
@@ -618,10 +642,10 @@ def front_cell():
     for y in (14.7, 47.1) + WELL_TIES:
         c.box("m1", -0.6, y - 0.16, 0.6, y + 0.16)
 
-    # inputs: in_p on the p chain's pair_d and the n chain's pair_c
+    # inputs: in_p on the p chain's pair_c and the n chain's pair_d
     for y in Y_IN:
         c.wire("m4", -CHAIN, y, CHAIN, y)
-    for x, y in ((same, Y_IN[0]), (cross, Y_IN[1]), (-same, Y_IN[1]), (-cross, Y_IN[0])):
+    for x, y in ((same, Y_IN[1]), (cross, Y_IN[0]), (-same, Y_IN[0]), (-cross, Y_IN[1])):
         c.via(x, y, "m3", "m4", bare=("m4",))
     return c
 
@@ -641,7 +665,7 @@ def build():
         axis = side * X_FRONT
 
         # trim nodes: k_n from the p chain, k_p from the n chain, both run to the inner bus
-        p_chain, n_chain = axis + side * 18.0, axis - side * 18.0
+        p_chain, n_chain = axis - side * FEED_X, axis + side * FEED_X
         top.via(p_chain, Y_FRONT + FEED[0], "m1", "m5")
         top.via(n_chain, Y_FRONT + FEED[0], "m1", "m4")
         top.wire("m4", n_chain, Y_FRONT + FEED[0], n_chain, Y_FRONT + FEED[1])
