@@ -265,12 +265,13 @@ Rejection moved with the window
    fitted together with a cubic baseline, and the couplings' corners sit
    near 24 MHz.
 
-Trimmed rows at slow (open)
------------------------------
+Trimmed rows at slow
+--------------------
 
-Best figures, from the sign-off run that the README names: rx_irr_trimmed
-32.2 to 35.5 dB and tx_ssb_trimmed 34.3 to 41.4 dBc over the three slow
-samples, against 38; tt and fast meet both with 6 dB or more to spare.
+tx_ssb_trimmed is now met at slow; rx_irr_trimmed is open there. Best
+figures, from the sign-off run that the README names: rx_irr_trimmed 32.5 to
+35.9 dB over the three slow samples, against 38, and tx_ssb_trimmed 38.5 to
+48.4 dBc. tt and fast meet both with 3.5 dB or more to spare.
 
 What was found and tried:
 
@@ -287,11 +288,43 @@ What was found and tried:
    read an RX floor (the part of the image across the trim line) of -47.3
    and -43.6 dB for two samples, so the phase trim could reach the row at
    the corner itself.
-3. The held code misses because the phase of a code changes between 27 C,
-   1.2 V and the slow corner: at 1.08 V the LO chain of the drawn core does
-   not give full-swing edges at the trim nodes (LO path, above), so the
-   phase per code, and the phase at large codes above all, moves with the
-   corner. The fix is the same as for trim_step and is not built yet.
+3. At 1.08 V the LO chain of the drawn core did not give full-swing edges
+   at the trim nodes, so the phase per code moved with the corner. The
+   pre-inverter (LO path, above) fixed that: the largest step at slow is
+   now 1.16 times that of slow's process at 27 C and 1.2 V (0.180 and
+   0.155 deg), against 2.4 times before (0.370 and 0.153 deg).
+   tx_ssb_trimmed then passed at slow, rx_irr_trimmed did not (32.5 to
+   35.9 dB, against 32.2 to 35.5 dB before).
+4. Scratch runs outside the project, with nominal devices of the slow
+   process, the extracted core and the trim bench's own deck
+   (``benches/trim.py``), measured the image at codes -20, 0 and +20 and
+   placed the null and the floor on the line through them:
+
+   - With the drawn LO chain, the floor is 38.6 dB at 27 C and 1.2 V and at
+     the slow corner, and the null moves from code -13.9 to -1.0, about
+     1.9 deg. At 27 C and 1.08 V the null sits at -3.8, at -40 C and 1.2 V
+     at -12.4: the supply moves it, not the temperature.
+   - With ideal square waves of 30 ps edges at the mixer gates in place of
+     the LO chain, the floor is 58.4 dB at 27 C and 1.2 V and 63.3 dB at
+     the slow corner, and the null moves by 0.09 deg. The mixers, hybrid
+     and IF blocks hold their balance over the supply.
+   - The ideal square waves also show what the mixers are sensitive to:
+     60 and 100 ps edges give floors of 47.3 and 39.5 dB; 49 % duty on I
+     against 50 % on Q gives 37.2 dB; with 50 ps edges the floor peaks near
+     54 % duty on all four lines (73.4 dB, against 50.1 dB at 50 %).
+   - On the drawn chain, an output stage of twice the width (edges of 23 ps
+     from 31 ps, 20 to 80 %) left the floor at 38.4 dB. A 54u driver PMOS
+     with a 10u second-inverter PMOS raised the line duty to 58.5 % and the
+     floor to 43.3 dB at 27 C and 1.2 V; with a 15u second-inverter PMOS
+     (floor 41.9 dB) the null still moved by 15 codes to the slow corner.
+     None of these was kept.
+
+   The row is held by how the drawn chain's line waveforms, as the mixer
+   switches see them, change with the supply; the zero crossings of the
+   lines move by only 0.15 deg between the two conditions (the ``lo_path``
+   deck, run at both). The next step is to find which property of the waveforms moves the null,
+   for example the level at which the p and n lines of one phase cross
+   against the switches' threshold above V_MIX.
 
 Crossed corners
 ---------------
@@ -368,36 +401,52 @@ slow_hot,fast_cold,ss_bcs,ff_wcs --samples 0 -j 1`` for each bench below.
      - 1.2
      -
    * - lo_path, duty of the four lines at code zero (%)
-     - 41.8 to 52.8
+     - 48.1 to 48.6
      - 49.7 to 50.0
-     - 43.4 to 48.3
-     - 49.3 to 49.8
+     - 49.0 to 49.2
+     - 49.5 to 50.1
+     - 47 to 53
+   * - lo_path, duty of the Q lines at code 63 (%)
+     - 47.0 to 47.1
+     - 49.7 to 49.7
+     - 48.4 to 48.4
+     - 49.6 to 49.8
      - 47 to 53
    * - lo_path, quad_div's CML swing (V)
      - 0.23
-     - 0.52
-     - 0.29
-     - 0.52
+     - 0.53
+     - 0.30
+     - 0.53
      -
-   * - phase (schematic), largest step (deg)
-     - 0.282
-     - 0.117
-     - 0.199
-     - 0.154
+   * - phase, largest step (deg)
+     - 0.180
+     - 0.099
+     - 0.144
+     - 0.121
      - 0.3
+   * - phase, smallest step (deg)
+     - 0.094
+     - 0.030
+     - 0.071
+     - 0.063
+     - 0
 
-The phase row is from the schematic, before the core was drawn (the same
-command on a configuration with the schematic core); every other row is with
-the core drawn and extracted.
+The lo_path and phase rows simulate the drawn and extracted core, on the
+tree of commit 6449b4b, with the pre-inverter (LO path, above). The other
+benches hold no part of the core; their rows come from the tree of commit
+cb1f9c6, whose rx_amp, tx_driver, if_hybrid, mixer and benches are those of
+6449b4b. Before the pre-inverter, the LO lines left the
+47 to 53 % duty window at both crossings with 1.08 V (41.8 to 52.8 % at
+slow_hot, 43.4 to 48.3 % at ss_bcs), and the schematic's largest step at
+slow_hot was 0.282 deg.
 
-What failed at a crossing:
+What fails at a crossing:
 
 - V_MIX start-up at ss with bcs passives takes 126 ns against the project's
-  own 100 ns row. It is on the pending list as crossing_vmix_startup.
-- At both crossings with 1.08 V (slow_hot, ss_bcs), the LO lines of the drawn
-  core leave the 47 to 53 % duty window, and quad_div's CML swing falls to
-  0.23 and 0.29 V. This is the LO driver's lack of bandwidth at low supply
-  that holds trim_step and trim_monotonic open at slow (LO path, above). It is
-  on the pending list as crossing_lo_duty.
+  own 100 ns row. There the sink regulator's slew boost turns off late, the
+  sinks' gate overshoots to 0.62 V against 0.43 V at rest, V_MIX collapses
+  near 40 ns, and the kick for a starved replica brings it back after
+  about 90 ns. It is on the pending list as crossing_vmix_startup.
 
-Everything else met its row or limit at every crossing.
+Everything else meets its row or limit at every crossing. The code-63 duty
+at slow_hot, 47.0 %, is the closest to its window.

@@ -43,9 +43,13 @@ not built yet, the table says so and the item is on ``signoff/pending``.
        held code over-corrects at -40 C and 1.08 V.
      - blocker
      - A CML-to-CMOS stage that stays in strong inversion at 1.08 V and
-       -40 C, with the banks on the first full-swing inverter.
+       -40 C, AC-coupled into a self-biased pre-inverter that drives the
+       trim-node driver near rail to rail, with the banks on the driver's
+       output.
      - ``phase`` at slow (max_step_deg, lsb_deg) and ``trim`` at slow with the
-       code found at 27 C and 1.2 V held.
+       code found at 27 C and 1.2 V held. The phase rows are met at slow;
+       rx_irr_trimmed still misses there, for a cause outside the step
+       (``signoff/pending``).
    * - 4
      - The gain budget used the resistive-port formula. With the hybrid's
        capacitance holding the IF nodes the port-4 current is 4.8 dB lower,
@@ -217,8 +221,9 @@ results table names.
      - The LO duty cycle at the mixer gates was 54 to 56 % at slow and
        about 44 % at fast.
      - serious
-     - The CML-to-CMOS stage is AC-coupled into a self-biased first
-       inverter, which sits at its own threshold at every corner.
+     - The CML-to-CMOS stage is AC-coupled into a self-biased pre-inverter,
+       which sits at its own threshold at every corner and drives the
+       trim-node driver near rail to rail.
      - ``lo_path`` prints the duty of every line at every corner.
    * - 20
      - iso_rx_db read the TX source's switching tail, not the circuit.

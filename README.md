@@ -39,8 +39,8 @@ signed off.
 ## Results
 
 The figures below come from one whole run of `signoff run
-signoff/keelmix.toml` on 2026-12-21 (ended 10:16 UTC, 22.6 minutes on 8
-cores, 165 CPU-minutes), on the tree of commit 3f7d812, and from `signoff run
+signoff/keelmix.toml` on 2026-12-21 (ended 22:47 UTC, 17 minutes on 8 cores,
+125 CPU-minutes), on the tree of commit 6449b4b, and from `signoff run
 signoff/lo_mix_core.toml` on the same tree. In every bench that contains
 lo_mix_core, the core is the drawn and extracted one (capacitance only); the
 other blocks (quad_div, rx_amp, tx_driver, if_hybrid) are not drawn and are
@@ -53,22 +53,22 @@ figures and causes, and the Design notes keep what was found and tried.
 | Row | Limit | tt | slow | fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt, smaller of RX rejection and TX suppression, codes zero | ≥ 28 dB | 43.2 | | | top | extracted core | met |
-| function, the same at every corner | ≥ 28 dB | 43.2 | 32.0 | 47.0 | top | extracted core | met |
-| rx_irr_untrimmed, worst of 10 mismatch samples | ≥ 28 dB | 30.2 | | | top | extracted core | met |
-| rx_irr_trimmed, worst of 3 samples | ≥ 38 dB | 44.2 | 32.2 | 45.4 | trim | extracted core | open at slow |
-| tx_ssb_trimmed, worst of 3 samples | ≥ 38 dBc | 51.7 | 34.3 | 53.3 | trim | extracted core | open at slow |
-| trim_range at 27 °C and 1.2 V, smaller of LO 2.0 and 2.3 GHz | ≥ 4 deg | 6.05 | 7.73 | 4.49 | phase | extracted core | met |
-| trim_step, larger of LO 2.0 and 2.3 GHz | ≤ 0.3 deg | 0.118 | 0.370 | 0.081 | phase | extracted core | open at slow |
-| trim_monotonic, smaller of LO 2.0 and 2.3 GHz | ≥ 0 deg | 0.064 | −0.238 | 0.045 | phase | extracted core | open at slow |
-| rx_gain | ≥ 12 dB | 17.5 | 17.2 | 16.5 | top | extracted core | met |
-| rx_power at LO 2.3 GHz, trim_q at 63 | ≤ 30 mW | 28.8 | | | top | extracted core | met |
-| iso_rx | ≥ 25 dB | 166.1 | 198.9 | 132.4 | top | extracted core | met |
-| iso_tx | ≥ 25 dB | 135.1 | 127.2 | 144.6 | top | extracted core | met |
+| function, the same at every corner | ≥ 28 dB | 43.2 | 38.0 | 43.5 | top | extracted core | met |
+| rx_irr_untrimmed, worst of 10 mismatch samples | ≥ 28 dB | 30.0 | | | top | extracted core | met |
+| rx_irr_trimmed, worst of 3 samples | ≥ 38 dB | 54.6 | 32.5 | 46.0 | trim | extracted core | open at slow |
+| tx_ssb_trimmed, worst of 3 samples | ≥ 38 dBc | 44.9 | 38.5 | 41.5 | trim | extracted core | met |
+| trim_range at 27 °C and 1.2 V, smaller of LO 2.0 and 2.3 GHz | ≥ 4 deg | 6.15 | 8.01 | 4.57 | phase | extracted core | met |
+| trim_step, larger of LO 2.0 and 2.3 GHz | ≤ 0.3 deg | 0.121 | 0.180 | 0.089 | phase | extracted core | met |
+| trim_monotonic, smaller of LO 2.0 and 2.3 GHz | ≥ 0 deg | 0.065 | 0.095 | 0.043 | phase | extracted core | met |
+| rx_gain | ≥ 12 dB | 17.6 | 17.7 | 16.4 | top | extracted core | met |
+| rx_power at LO 2.3 GHz, trim_q at 63 | ≤ 30 mW | 28.5 | | | top | extracted core | met |
+| iso_rx | ≥ 25 dB | 165.7 | 207.5 | 129.9 | top | extracted core | met |
+| iso_tx | ≥ 25 dB | 134.8 | 128.9 | 145.6 | top | extracted core | met |
 | rx_amp_stability, smallest margin of every loop and mode | ≥ 45 deg | 53.4 | 50.3 | 58.4 | stability | schematic | met |
-| lo_startup | ≤ 100 ns | 23.4 | 28.0 | 21.2 | startup | extracted core | met |
+| lo_startup | ≤ 100 ns | 22.7 | 27.2 | 21.3 | startup | extracted core | met |
 | rx_nf (stretch), `.noise` estimate | ≤ 10 dB | 14.1 | 13.6 | 14.7 | noise | schematic | missed, gates nothing, pending |
 | model_agreement | | | | | model | model (Verilog-A) | not built, pending |
-| rx_irr_band_model, tx_ssb_band_model | ≥ 38 dB, ≥ 38 dBc | | | | model | model (Verilog-A) | not built, pending. On transistors the code held at slow already fails 38 dB at 2.6 GHz, in receive and in transmit, as it does at 2.45 GHz. |
+| rx_irr_band_model, tx_ssb_band_model | ≥ 38 dB, ≥ 38 dBc | | | | model | model (Verilog-A) | not built, pending. On the earlier LO chain the code held at slow failed 38 dB at 2.6 GHz in receive and in transmit; that was not rerun on the present chain. |
 | mixer_switch (own row), R_SW | 27 to 36 Ω | 31.2 | 33.2 | 29.1 | mixer_port | schematic | met |
 | port1_reflection (own row), worse mode | ≤ 0.07 | 0.020 | 0.045 | 0.050 | if_blocks | schematic | met |
 | port4_reflection (own row), worse mode | ≤ 0.07 | 0.025 | 0.022 | 0.042 | rx_zin | schematic | met |
@@ -76,19 +76,20 @@ figures and causes, and the Design notes keep what was found and tried.
 | mixer_reflection_port4 (own row) | ≤ −46 dB | −81.4 | −64.0 | −59.8 | hybrid | schematic | met |
 | mixer_reflection_23 (own row) | ≤ −46 dB | −75.0 | −54.1 | −60.2 | hybrid | schematic | met |
 | vmix_startup (own row) | ≤ 100 ns | 70.0 | 81.1 | 81.2 | vmix_startup | schematic | met |
-| core_skew (lo_mix_core.toml), I-to-Q error, clocks in exact quadrature | ±1 deg | 0.003 | −0.071 | −0.001 | core | extracted core | met |
+| core_skew (lo_mix_core.toml), I-to-Q error, clocks in exact quadrature | ±1 deg | 0.006 | −0.002 | 0.005 | core | extracted core | met |
 
 `signoff run signoff/lo_mix_core.toml` ends SIGNOFF PASS: DRC, LVS and
 extraction of the drawn core pass, the core_skew row is met, and its planted
 fault fails LVS as it must. `signoff run signoff/keelmix.toml` ends SIGNOFF
-OPEN once the pending list matches: the rows open at slow and the model rows
-are on it.
+OPEN once the pending list matches: rx_irr_trimmed at slow and the model
+rows are on it.
 
-The trim search fused code differences between −18 and +32 over the nine
+The trim search fused code differences between −19 and −1 over the nine
 sample and corner runs. The LO duty cycle at the mixer gates of the drawn
-core reads 49.6 to 50.0 % at tt, 43.2 to 49.2 % at slow and 49.6 to 49.8 % at
-fast (`signoff sim signoff/keelmix.toml lo_path --corner tt,slow,fast
---samples 0`, same tree).
+core reads 49.5 to 50.1 % at tt, 48.3 to 49.5 % at slow and 49.8 to 50.0 % at
+fast, at codes 0 and 63 (`signoff sim signoff/keelmix.toml lo_path --corner
+tt,slow,fast --samples 0`, same circuits as 6449b4b). At tt the divider and
+the two LO drivers draw 15.26 mA of the receive supply current.
 
 After a run, the figures are in `build/signoff/keelmix/report.json` and
 `build/signoff/keelmix/spec/values.csv`.
@@ -100,19 +101,19 @@ single-thread run time:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| trim | 9 (3 samples at each corner) | 62.9 |
-| top | 13 (3 corners and 10 samples at tt) | 52.6 |
-| phase | 12 | 46.9 |
-| startup | 3 | 7.5 |
-| stability, if_blocks, vmix_startup, noise, hybrid, rx_zin, mixer_port | 3 each | 2.8 |
-| core (`signoff/lo_mix_core.toml`) | 3 | 2.1 |
+| trim | 9 (3 samples at each corner) | 42.3 |
+| phase | 12 | 38.5 |
+| top | 13 (3 corners and 10 samples at tt) | 37.1 |
+| startup | 3 | 5.4 |
+| stability, if_blocks, vmix_startup, noise, hybrid, rx_zin, mixer_port | 3 each | 2.1 |
+| core (`signoff/lo_mix_core.toml`) | 3 | 1.6 |
 
-`.ci/run` on a clean clone with an empty HOME (commit 28b9fbb, whose
-circuits, benches and layout are those of 3f7d812) ran the unit tests, the
-drawing and extraction, both configurations and both planted faults in
-20.2 minutes on 8 cores and 141 CPU-minutes in all, against a budget of 240;
-there the longest run was one trim search and hold (slow, sample 1),
-6.7 minutes. CI prints these times for every run.
+The longest run was one trim search and hold (slow, sample 2), 5.9 minutes.
+`.ci/run` on a clean clone with an empty HOME runs the unit tests, the
+drawing and extraction, both configurations and both planted faults, and
+prints these times for every run. The last CI run recorded in this file is
+on the earlier LO chain (commit 3147da2): 25.6 minutes on 8 cores and
+181 CPU-minutes in all, against a budget of 240.
 
 ## Setting up and running
 
