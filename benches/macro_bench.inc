@@ -2,7 +2,7 @@
 
 .param flo=2.15e9 frf=2.45e9 fif=300e6
 .param alo=0.632 irf=0.2m vtx=0.1
-.param t_switch=26n t_edge=0.2n rf_on=1
+.param t_switch=40n t_edge=0.2n rf_on=1
 .param ramp=0 t_rise=10n
 .param bi0=0 bi1=0 bi2=0 bi3=0 bi4=0 bi5=0
 .param bq0=0 bq1=0 bq2=0 bq3=0 bq4=0 bq5=0

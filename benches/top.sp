@@ -14,7 +14,8 @@ set wr_vecnames
 save v(rxif_p) v(rxif_n) v(txif_p) v(txif_n) v(rf_p) v(rf_n) v(rf_available) v(rf_env) v(tx_env) vdd#branch
 
 * wanted tone, receive then transmit
-tran 2p 58.5n 0 4p
+* The receive window waits 20 ns for the LO chain, and the mode changes at 40 ns.
+tran 2p 72.7n 0 4p
 let rx = v(rxif_p) - v(rxif_n)
 let tx = v(txif_p) - v(txif_n)
 let rf = v(rf_p) - v(rf_n)
@@ -27,7 +28,7 @@ wrdata wanted.dat rx tx rf available rf_env tx_env
 alterparam frf=1.85e9
 alterparam t_switch=1
 reset
-tran 2p 26.5n 0 4p
+tran 2p 40.5n 0 4p
 let rx = v(rxif_p) - v(rxif_n)
 let tx = v(txif_p) - v(txif_n)
 let rf = v(rf_p) - v(rf_n)
@@ -46,10 +47,10 @@ alterparam bq3=1
 alterparam bq4=1
 alterparam bq5=1
 reset
-* average over 23 LO cycles
-tran 2p 15n 0 4p
+* average over 23 LO cycles, once the LO chain has settled
+tran 2p 30n 0 4p
 let supply = -vdd#branch * $&vddc
-meas tran power_w avg supply from=5n to=15n
+meas tran power_w avg supply from=20n to=30n
 let rx_power_mw = power_w * 1e3
 print rx_power_mw
 .endc

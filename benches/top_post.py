@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from keelmix import figures, record, script, tone  # noqa: E402
-from keelmix.grid import IF, IMAGE, RF_TONES, SETTLE, TX_SETTLE, WANTED, WINDOW  # noqa: E402
+from keelmix.grid import IF, IMAGE, LO_SETTLE, RF_TONES, TX_SETTLE, WANTED, WINDOW  # noqa: E402
 
 RECEIVE = (1, 0)
 TRANSMIT = (0, 1)
@@ -28,7 +28,7 @@ def main():
 
     # wanted tone, receive then transmit
     time, wave, envelopes = read(folder / "wanted.dat")
-    receive = tone.steady_window(time, envelopes, WINDOW, SETTLE, RECEIVE)
+    receive = tone.steady_window(time, envelopes, WINDOW, LO_SETTLE, RECEIVE)
     transmit = tone.steady_window(time, envelopes, WINDOW, TX_SETTLE, TRANSMIT)
     print(f"top_post: receive window {receive[0] * 1e9:.2f} ns, transmit window {transmit[0] * 1e9:.2f} ns",
           file=sys.stderr)
@@ -42,7 +42,7 @@ def main():
 
     # image tone, receive only
     image_time, image_wave, image_envelopes = read(folder / "image.dat")
-    image_window = tone.steady_window(image_time, image_envelopes, WINDOW, SETTLE, RECEIVE)
+    image_window = tone.steady_window(image_time, image_envelopes, WINDOW, LO_SETTLE, RECEIVE)
     rx_image = at(image_time, image_wave["rx"], IF, image_window)
     image_source = at(image_time, image_wave["available"], IMAGE, image_window)
 

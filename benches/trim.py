@@ -9,11 +9,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from keelmix import figures, record, script, spice, tone, trim  # noqa: E402
-from keelmix.grid import IF, IMAGE, RF_TONES, SETTLE, TX_SETTLE, WANTED, WINDOW  # noqa: E402
+from keelmix.grid import IF, IMAGE, LO_SETTLE, RF_TONES, TX_SETTLE, WANTED, WINDOW  # noqa: E402
 
 EDGE = 0.2e-9
 SWITCH = 0.1e-9
-RUN = SETTLE + WINDOW + 0.5e-9
+# transmit runs change mode at the start, so their window also waits for the LO chain
+TX_WAIT = max(TX_SETTLE, LO_SETTLE)
+RUN = LO_SETTLE + WINDOW + 0.5e-9
+TX_RUN = SWITCH + EDGE + TX_WAIT + WINDOW + 0.5e-9
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 
@@ -78,7 +81,7 @@ class Bench:
         self.session.command(f"alterparam frf={frequency}")
         self.session.command(f"alterparam t_switch={SWITCH if transmit else 1}")
         self.session.command("reset")
-        stop = RUN + (SWITCH + EDGE + TX_SETTLE - SETTLE if transmit else 0)
+        stop = TX_RUN if transmit else RUN
         self.session.command(f"tran 2p {stop} 0 4p")
         self.count += 1
         name = self.folder / f"run{self.count}.dat"
@@ -89,7 +92,7 @@ class Bench:
         self.session.command(f"wrdata {name} rx rf rf_env tx_env")
         time, (rx, rf, rf_env, tx_env) = record.read(name, ["rx", "rf", "rf_env", "tx_env"])
         states = (0, 1) if transmit else (1, 0)
-        settle = TX_SETTLE if transmit else SETTLE
+        settle = TX_WAIT if transmit else LO_SETTLE
         start, _ = tone.steady_window(time, [rf_env, tx_env], WINDOW, settle, states)
         return time, rx, rf, start
 
