@@ -265,13 +265,25 @@ Rejection moved with the window
    fitted together with a cubic baseline, and the couplings' corners sit
    near 24 MHz.
 
+Tones read while the LO chain settled
+   The receive window of the top and trim benches opened 6 ns after the LO
+   start, while the self-biased stages of the LO chain were still settling
+   from the operating point (about 15 ns at slow). At the slow process the
+   image null that the trim search found there moved by about 13 codes
+   between 27 C, 1.2 V and the slow corner, and held codes missed by 2 to
+   6 dB. The same search with a window from 40 ns, or with the LO lines
+   driven by their settled waveforms, moves by about one code. Every window
+   of the macro benches now waits LO_SETTLE (20 ns, ``keelmix/grid.py``)
+   from the LO start, the top bench changes mode at 40 ns, and the receive
+   power is averaged from 20 to 30 ns.
+
 Trimmed rows at slow
 --------------------
 
-tx_ssb_trimmed is now met at slow; rx_irr_trimmed is open there. Best
-figures, from the sign-off run that the README names: rx_irr_trimmed 32.5 to
-35.9 dB over the three slow samples, against 38, and tx_ssb_trimmed 38.5 to
-48.4 dBc. tt and fast meet both with 3.5 dB or more to spare.
+rx_irr_trimmed is met at every corner; tx_ssb_trimmed is open at slow. Best
+figures, from the sign-off run that the README names: tx_ssb_trimmed 36.7 to
+44.6 dBc over the three slow samples, against 38, and rx_irr_trimmed 42.6 to
+45.6 dB. tt and fast meet both with 3.3 dB or more to spare.
 
 What was found and tried:
 
@@ -292,39 +304,34 @@ What was found and tried:
    at the trim nodes, so the phase per code moved with the corner. The
    pre-inverter (LO path, above) fixed that: the largest step at slow is
    now 1.16 times that of slow's process at 27 C and 1.2 V (0.180 and
-   0.155 deg), against 2.4 times before (0.370 and 0.153 deg).
-   tx_ssb_trimmed then passed at slow, rx_irr_trimmed did not (32.5 to
-   35.9 dB, against 32.2 to 35.5 dB before).
+   0.155 deg), against 2.4 times before (0.370 and 0.153 deg). With the
+   receive window still opening 6 ns after the LO start, rx_irr_trimmed
+   read 32.5 to 35.9 dB at slow, against 32.2 to 35.5 dB before.
 4. Scratch runs outside the project, with nominal devices of the slow
    process, the extracted core and the trim bench's own deck
    (``benches/trim.py``), measured the image at codes -20, 0 and +20 and
-   placed the null and the floor on the line through them:
-
-   - With the drawn LO chain, the floor is 38.6 dB at 27 C and 1.2 V and at
-     the slow corner, and the null moves from code -13.9 to -1.0, about
-     1.9 deg. At 27 C and 1.08 V the null sits at -3.8, at -40 C and 1.2 V
-     at -12.4: the supply moves it, not the temperature.
-   - With ideal square waves of 30 ps edges at the mixer gates in place of
-     the LO chain, the floor is 58.4 dB at 27 C and 1.2 V and 63.3 dB at
-     the slow corner, and the null moves by 0.09 deg. The mixers, hybrid
-     and IF blocks hold their balance over the supply.
-   - The ideal square waves also show what the mixers are sensitive to:
-     60 and 100 ps edges give floors of 47.3 and 39.5 dB; 49 % duty on I
-     against 50 % on Q gives 37.2 dB; with 50 ps edges the floor peaks near
-     54 % duty on all four lines (73.4 dB, against 50.1 dB at 50 %).
-   - On the drawn chain, an output stage of twice the width (edges of 23 ps
-     from 31 ps, 20 to 80 %) left the floor at 38.4 dB. A 54u driver PMOS
-     with a 10u second-inverter PMOS raised the line duty to 58.5 % and the
-     floor to 43.3 dB at 27 C and 1.2 V; with a 15u second-inverter PMOS
-     (floor 41.9 dB) the null still moved by 15 codes to the slow corner.
-     None of these was kept.
-
-   The row is held by how the drawn chain's line waveforms, as the mixer
-   switches see them, change with the supply; the zero crossings of the
-   lines move by only 0.15 deg between the two conditions (the ``lo_path``
-   deck, run at both). The next step is to find which property of the waveforms moves the null,
-   for example the level at which the p and n lines of one phase cross
-   against the switches' threshold above V_MIX.
+   placed the null and the floor on the line through them. With the window
+   from 6 ns, the drawn chain gave a floor of 38.6 dB at 27 C and 1.2 V and
+   at the slow corner, and a null that moved from code -13.9 to -1.0;
+   ideal square waves at the mixer gates gave 58.4 and 63.3 dB and a null
+   that moved by 0.09 deg. The line waveforms of the drawn chain, recorded
+   in the ``lo_path`` deck once settled and replayed at the mixer gates of
+   the extracted core, moved the null by 1.4 codes only. The difference was
+   the settling: the window opened while the LO chain was still settling
+   (Top bench and measurement, above). With a window from 40 ns the drawn
+   chain's null moves from -15.1 to -13.8 and the floors read 44.4 and
+   41.9 dB. Every window of the macro benches now waits 20 ns, and
+   rx_irr_trimmed is met at slow.
+5. The same runs showed what the mixers are sensitive to, which the next
+   step on the transmit row can use: with ideal square waves, 60 and 100 ps
+   edges give floors of 47.3 and 39.5 dB, 49 % duty on I against 50 % on Q
+   gives 37.2 dB, and with 50 ps edges the floor peaks near 54 % duty on all
+   four lines (73.4 dB, against 50.1 dB at 50 %). These were read with the
+   window from 6 ns, which ideal square waves do not need.
+6. tx_ssb_trimmed misses at slow sample 2 with the code that the receive
+   image gives (36.7 dBc, receive 42.6 dB). The transmit path shares the
+   LO, the mixers and the hybrid, but enters the hybrid at port 1, so its
+   I/Q balance need not follow the receive one. Not analysed yet.
 
 Crossed corners
 ---------------

@@ -47,9 +47,9 @@ not built yet, the table says so and the item is on ``signoff/pending``.
        trim-node driver near rail to rail, with the banks on the driver's
        output.
      - ``phase`` at slow (max_step_deg, lsb_deg) and ``trim`` at slow with the
-       code found at 27 C and 1.2 V held. The phase rows are met at slow;
-       rx_irr_trimmed still misses there, for a cause outside the step
-       (``signoff/pending``).
+       code found at 27 C and 1.2 V held. The phase rows and
+       rx_irr_trimmed are met at slow; tx_ssb_trimmed misses there at one
+       sample (``signoff/pending``).
    * - 4
      - The gain budget used the resistive-port formula. With the hybrid's
        capacitance holding the IF nodes the port-4 current is 4.8 dB lower,

@@ -39,8 +39,8 @@ signed off.
 ## Results
 
 The figures below come from one whole run of `signoff run
-signoff/keelmix.toml` on 2026-12-21 (ended 22:47 UTC, 17 minutes on 8 cores,
-125 CPU-minutes), on the tree of commit 6449b4b, and from `signoff run
+signoff/keelmix.toml` on 2026-12-22 (ended 00:00 UTC, 23 minutes on 8 cores,
+157 CPU-minutes), on the tree of commit 65e7d86, and from `signoff run
 signoff/lo_mix_core.toml` on the same tree. In every bench that contains
 lo_mix_core, the core is the drawn and extracted one (capacitance only); the
 other blocks (quad_div, rx_amp, tx_driver, if_hybrid) are not drawn and are
@@ -52,17 +52,17 @@ figures and causes, and the Design notes keep what was found and tried.
 
 | Row | Limit | tt | slow | fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt, smaller of RX rejection and TX suppression, codes zero | ≥ 28 dB | 43.2 | | | top | extracted core | met |
-| function, the same at every corner | ≥ 28 dB | 43.2 | 38.0 | 43.5 | top | extracted core | met |
-| rx_irr_untrimmed, worst of 10 mismatch samples | ≥ 28 dB | 30.0 | | | top | extracted core | met |
-| rx_irr_trimmed, worst of 3 samples | ≥ 38 dB | 54.6 | 32.5 | 46.0 | trim | extracted core | open at slow |
-| tx_ssb_trimmed, worst of 3 samples | ≥ 38 dBc | 44.9 | 38.5 | 41.5 | trim | extracted core | met |
+| function_tt, smaller of RX rejection and TX suppression, codes zero | ≥ 28 dB | 42.1 | | | top | extracted core | met |
+| function, the same at every corner | ≥ 28 dB | 42.1 | 33.5 | 44.0 | top | extracted core | met |
+| rx_irr_untrimmed, worst of 10 mismatch samples | ≥ 28 dB | 30.2 | | | top | extracted core | met |
+| rx_irr_trimmed, worst of 3 samples | ≥ 38 dB | 53.5 | 42.6 | 47.1 | trim | extracted core | met |
+| tx_ssb_trimmed, worst of 3 samples | ≥ 38 dBc | 45.2 | 36.7 | 41.4 | trim | extracted core | open at slow |
 | trim_range at 27 °C and 1.2 V, smaller of LO 2.0 and 2.3 GHz | ≥ 4 deg | 6.15 | 8.01 | 4.57 | phase | extracted core | met |
 | trim_step, larger of LO 2.0 and 2.3 GHz | ≤ 0.3 deg | 0.121 | 0.180 | 0.089 | phase | extracted core | met |
 | trim_monotonic, smaller of LO 2.0 and 2.3 GHz | ≥ 0 deg | 0.065 | 0.095 | 0.043 | phase | extracted core | met |
-| rx_gain | ≥ 12 dB | 17.6 | 17.7 | 16.4 | top | extracted core | met |
-| rx_power at LO 2.3 GHz, trim_q at 63 | ≤ 30 mW | 28.5 | | | top | extracted core | met |
-| iso_rx | ≥ 25 dB | 165.7 | 207.5 | 129.9 | top | extracted core | met |
+| rx_gain | ≥ 12 dB | 17.6 | 18.4 | 16.4 | top | extracted core | met |
+| rx_power at LO 2.3 GHz, trim_q at 63 | ≤ 30 mW | 28.4 | | | top | extracted core | met |
+| iso_rx | ≥ 25 dB | 164.3 | 199.1 | 130.0 | top | extracted core | met |
 | iso_tx | ≥ 25 dB | 134.8 | 128.9 | 145.6 | top | extracted core | met |
 | rx_amp_stability, smallest margin of every loop and mode | ≥ 45 deg | 53.4 | 50.3 | 58.4 | stability | schematic | met |
 | lo_startup | ≤ 100 ns | 22.7 | 27.2 | 21.3 | startup | extracted core | met |
@@ -81,10 +81,12 @@ figures and causes, and the Design notes keep what was found and tried.
 `signoff run signoff/lo_mix_core.toml` ends SIGNOFF PASS: DRC, LVS and
 extraction of the drawn core pass, the core_skew row is met, and its planted
 fault fails LVS as it must. `signoff run signoff/keelmix.toml` ends SIGNOFF
-OPEN once the pending list matches: rx_irr_trimmed at slow and the model
-rows are on it.
+OPEN once the pending list matches: tx_ssb_trimmed at slow and the model
+rows are on it. The rows of the top and trim benches read every tone at
+least 20 ns after the LO start; the figures of earlier runs, read from 6 ns,
+fell in the LO chain's settling (Design notes, Top bench and measurement).
 
-The trim search fused code differences between −19 and −1 over the nine
+The trim search fused code differences between −19 and −3 over the nine
 sample and corner runs. The LO duty cycle at the mixer gates of the drawn
 core reads 49.5 to 50.1 % at tt, 48.3 to 49.5 % at slow and 49.8 to 50.0 % at
 fast, at codes 0 and 63 (`signoff sim signoff/keelmix.toml lo_path --corner
@@ -101,14 +103,14 @@ single-thread run time:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| trim | 9 (3 samples at each corner) | 42.3 |
-| phase | 12 | 38.5 |
-| top | 13 (3 corners and 10 samples at tt) | 37.1 |
-| startup | 3 | 5.4 |
+| trim | 9 (3 samples at each corner) | 63.9 |
+| top | 13 (3 corners and 10 samples at tt) | 48.5 |
+| phase | 12 | 36.9 |
+| startup | 3 | 5.7 |
 | stability, if_blocks, vmix_startup, noise, hybrid, rx_zin, mixer_port | 3 each | 2.1 |
-| core (`signoff/lo_mix_core.toml`) | 3 | 1.6 |
+| core (`signoff/lo_mix_core.toml`) | 3 | 1.5 |
 
-The longest run was one trim search and hold (slow, sample 2), 5.9 minutes.
+The longest run was one trim search and hold (slow, sample 2), 9.5 minutes.
 `.ci/run` on a clean clone with an empty HOME runs the unit tests, the
 drawing and extraction, both configurations and both planted faults, and
 prints these times for every run. The last CI run recorded in this file is
@@ -214,8 +216,8 @@ simulated from their schematics.
 
 | Bench | What it runs |
 |---|---|
-| top | Whole macro with codes zero. A wanted-tone run (2.45 GHz, LO 2.15 GHz) switches from receive to transmit, an image-tone run (1.85 GHz) uses the same LO start, and a short run at LO 2.3 GHz with trim_q at 63 gives the receive power. Each tone is fitted with a cubic baseline in a window where every source's envelope is exactly on or off (`benches/top_post.py`). |
-| trim | The production trim on transistors (`benches/trim.py`). It injects only the image, measures two codes at 27 °C and 1.2 V, computes the null of the line through them, checks the code there with one more measurement and walks only if it lies off the line, then holds the code at the corner's temperature and supply. |
+| top | Whole macro with codes zero. A wanted-tone run (2.45 GHz, LO 2.15 GHz) switches from receive to transmit, an image-tone run (1.85 GHz) uses the same LO start, and a short run at LO 2.3 GHz with trim_q at 63 gives the receive power. Each tone is fitted with a cubic baseline in a window where every source's envelope is exactly on or off, and no earlier than 20 ns after the LO start, when the LO chain has settled (`benches/top_post.py`). |
+| trim | The production trim on transistors (`benches/trim.py`). It injects only the image, measures two codes at 27 °C and 1.2 V, computes the null of the line through them, checks the code there with one more measurement and walks only if it lies off the line, then holds the code at the corner's temperature and supply. Every tone is read 20 ns or more after the LO start. |
 | phase | The LO path with the mixer pair as load. Both banks step together from 0 to 63 in one transient, each code with the settling that its released units need, and the phase of each differential LO fundamental is read against its own divider output (`benches/phase_post.py`). |
 | stability | Loop gain by double injection: the RX amplifier's differential and common-mode loops, the V_MIX servo and the sink regulator in both modes, and the TX driver's drain-level loop in transmit mode. |
 | startup | Supply ramp of 10 ns with the 2×LO running, until the four LO phases are full swing and in order (`benches/startup_post.py`). |
