@@ -36,8 +36,8 @@ xcc2 c_n g_n cap_cmim w=18.26u l=18.26u
 * At ss, -40 C and 1.08 V the two thresholds add up to about the supply, so
 * a self-biased inverter has little gain at 2.3 GHz. A small one ahead of the
 * trim-node driver swings near rail to rail there, and the driver then
-* switches fully. 16u/24u keeps the code-63 duty within 47 % at ss and 105 C,
-* where 8u/12u read 41 %.
+* switches fully. 16u/24u keeps the code-63 duty at 47 % or more at ss and
+* 105 C, where 8u/12u read 41 %.
 xia1n h_p g_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xia1p h_p g_p vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 xia2n h_n g_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u

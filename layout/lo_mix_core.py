@@ -532,9 +532,8 @@ def chain_cell():
 
     # pre-inverter output h: drain column, the driver's gates, the bias resistor's foot
     g_x, h_x, gate_x = pre_n.gate_x[-1], pre_n.drains[0], inv1_n.gate_x[2]
-    for device, x in ((pre_n, g_x), (inv1_n, gate_x)):
-        upper = pre_p if device is pre_n else inv1_p
-        c.wire("m1", x, device.gate_y, x, upper.gate_y, 0.16)
+    for lower, upper, x in ((pre_n, pre_p, g_x), (inv1_n, inv1_p, gate_x)):
+        c.wire("m1", x, lower.gate_y, x, upper.gate_y, 0.16)
     h_y = Y_INV1 + 4.6
     c.wire("m3", h_x, low, h_x, pre_p.top + 0.45)
     for y in (low, pre_p.top + 0.45, h_y):
