@@ -110,12 +110,13 @@ single-thread run time:
 | stability, if_blocks, vmix_startup, noise, hybrid, rx_zin, mixer_port | 3 each | 2.1 |
 | core (`signoff/lo_mix_core.toml`) | 3 | 1.5 |
 
-The longest run was one trim search and hold (slow, sample 2), 9.5 minutes.
-`.ci/run` on a clean clone with an empty HOME runs the unit tests, the
-drawing and extraction, both configurations and both planted faults, and
-prints these times for every run. The last CI run recorded in this file is
-on the earlier LO chain (commit 3147da2): 25.6 minutes on 8 cores and
-181 CPU-minutes in all, against a budget of 240.
+The two configurations took 159 CPU-minutes in all (157 and 1.5), against
+the sign-off's budget of 240. The longest run was one trim search and hold
+(slow, sample 2), 9.5 minutes. `.ci/run` on a clean clone with an empty HOME
+runs the unit tests, the drawing and extraction, both configurations and
+both planted faults, and prints these times for every run. On a clean clone
+of commit 69d298e, whose circuits and benches are those of 65e7d86, it took
+22.2 minutes on 8 cores and 167 CPU-minutes in all.
 
 ## Setting up and running
 
