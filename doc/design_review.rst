@@ -268,3 +268,9 @@ results table names.
      - serious
      - The README and the pending list now say what is true.
      - None, the change is to documents alone.
+   * - 26
+     - The band-edge entries spoke of an earlier LO chain, not of the present
+       transistors, which already miss 38 dBc in transmit at slow.
+     - minor
+     - The pending list and the README name that miss.
+     - None, the change is to documents alone.

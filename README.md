@@ -68,7 +68,7 @@ figures and causes, and the Design notes keep what was found and tried.
 | lo_startup | ≤ 100 ns | 22.7 | 27.2 | 21.3 | startup | extracted core | met |
 | rx_nf (stretch), `.noise` estimate | ≤ 10 dB | 14.1 | 13.6 | 14.7 | noise | schematic | missed, gates nothing, pending |
 | model_agreement | | | | | model | model (Verilog-A) | not built, pending |
-| rx_irr_band_model, tx_ssb_band_model | ≥ 38 dB, ≥ 38 dBc | | | | model | model (Verilog-A) | not built, pending. On the earlier LO chain the code held at slow failed 38 dB at 2.6 GHz in receive and in transmit; that was not rerun on the present chain. |
+| rx_irr_band_model, tx_ssb_band_model | ≥ 38 dB, ≥ 38 dBc | | | | model | model (Verilog-A) | not built, pending. On transistors the code held at slow fails 38 dBc in transmit at 2.3 and 2.6 GHz, as it does at 2.45 GHz. |
 | mixer_switch (own row), R_SW | 27 to 36 Ω | 31.2 | 33.2 | 29.1 | mixer_port | schematic | met |
 | port1_reflection (own row), worse mode | ≤ 0.07 | 0.020 | 0.045 | 0.050 | if_blocks | schematic | met |
 | port4_reflection (own row), worse mode | ≤ 0.07 | 0.025 | 0.022 | 0.042 | rx_zin | schematic | met |
