@@ -1,4 +1,4 @@
-"""Figures of the top bench"""
+"""Figures of the top and receive benches"""
 
 import os
 import sys
@@ -23,37 +23,47 @@ def at(time, values, frequency, window, others=()):
     return tone.amplitude(time, values, frequency, window[0], WINDOW, others)
 
 
+def receive(folder):
+    """Wanted and image IF tones and the available RF, in the receive windows."""
+    time, wave, envelopes = read(folder / "wanted.dat")
+    window = tone.steady_window(time, envelopes, WINDOW, LO_SETTLE, RECEIVE)
+    rx_wanted = at(time, wave["rx"], IF, window)
+    rf_available = at(time, wave["available"], WANTED, window)
+
+    image_time, image_wave, image_envelopes = read(folder / "image.dat")
+    image_window = tone.steady_window(image_time, image_envelopes, WINDOW, LO_SETTLE, RECEIVE)
+    rx_image = at(image_time, image_wave["rx"], IF, image_window)
+    image_source = at(image_time, image_wave["available"], IMAGE, image_window)
+    print(f"top_post: receive windows {window[0] * 1e9:.2f} and {image_window[0] * 1e9:.2f} ns",
+          file=sys.stderr)
+
+    # equal available power in both runs
+    if abs(image_source / rf_available - 1) > 0.01:
+        raise record.RecordError("wanted and image sources differ in available voltage")
+    return rx_wanted, rx_image, rf_available
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    rx_wanted, rx_image, rf_available = receive(folder)
+    rx_irr = figures.ratio_db(rx_wanted, rx_image)
+    print(f"rx_gain_db = {figures.ratio_db(rx_wanted, rf_available):.3f}")
+    print(f"rx_irr_db = {rx_irr:.3f}")
+    if sys.argv[1:] == ["receive"]:
+        return
 
-    # wanted tone, receive then transmit
+    # wanted run, receive then transmit
     time, wave, envelopes = read(folder / "wanted.dat")
-    receive = tone.steady_window(time, envelopes, WINDOW, LO_SETTLE, RECEIVE)
+    receive_window = tone.steady_window(time, envelopes, WINDOW, LO_SETTLE, RECEIVE)
     transmit = tone.steady_window(time, envelopes, WINDOW, TX_SETTLE, TRANSMIT)
-    print(f"top_post: receive window {receive[0] * 1e9:.2f} ns, transmit window {transmit[0] * 1e9:.2f} ns",
-          file=sys.stderr)
-    rx_wanted = at(time, wave["rx"], IF, receive)
-    rf_available = at(time, wave["available"], WANTED, receive)
-    tx_leak = at(time, wave["tx"], IF, receive)
+    print(f"top_post: transmit window {transmit[0] * 1e9:.2f} ns", file=sys.stderr)
+    tx_leak = at(time, wave["tx"], IF, receive_window)
     tx_in = at(time, wave["tx"], IF, transmit)
     rx_leak = at(time, wave["rx"], IF, transmit)
     upper = at(time, wave["rf"], WANTED, transmit, [IMAGE, *RF_TONES])
     lower = at(time, wave["rf"], IMAGE, transmit, [WANTED, *RF_TONES])
 
-    # image tone, receive only
-    image_time, image_wave, image_envelopes = read(folder / "image.dat")
-    image_window = tone.steady_window(image_time, image_envelopes, WINDOW, LO_SETTLE, RECEIVE)
-    rx_image = at(image_time, image_wave["rx"], IF, image_window)
-    image_source = at(image_time, image_wave["available"], IMAGE, image_window)
-
-    # equal available power in both runs
-    if abs(image_source / rf_available - 1) > 0.01:
-        raise record.RecordError("wanted and image sources differ in available voltage")
-
-    rx_irr = figures.ratio_db(rx_wanted, rx_image)
     tx_ssb = figures.ratio_db(upper, lower)
-    print(f"rx_gain_db = {figures.ratio_db(rx_wanted, rf_available):.3f}")
-    print(f"rx_irr_db = {rx_irr:.3f}")
     print(f"tx_ssb_dbc = {tx_ssb:.3f}")
     print(f"iso_rx_db = {figures.ratio_db(rx_wanted, tx_leak):.3f}")
     print(f"iso_tx_db = {figures.ratio_db(tx_in, rx_leak):.3f}")
