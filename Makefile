@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit signoff sim blocks cases clean gds extracted png
+.PHONY: setup test unit signoff configs sim blocks cases clean gds extracted png
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -19,6 +19,10 @@ signoff: extracted
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# the configurations that signoff runs, one a line
+configs:
+	@printf '%s\n' $(CONFIGS)
 
 # one bench at one corner, e.g. make sim BENCH=top CORNER=slow
 sim:
