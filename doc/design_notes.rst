@@ -161,6 +161,64 @@ Trim at slow: LO driver ran out of bandwidth
    help: the CML-to-CMOS stage then loaded the divider, whose swing fell from
    0.23 to 0.16 V. The larger pre-inverter with smaller tails reads 47.0 %.
 
+Untrimmed receive rejection under 28 dB on schematic transistors
+   The specification holds rx_irr_untrimmed on schematic transistors, but
+   the sign-off held it only on the extracted core, with its own draws
+   (30.2 dB). With every block from its schematic, ten samples at tt read
+   27.17 dB at worst, under 28 (``signoff sim
+   signoff/keelmix_schematic.toml receive --corner tt``). The LO drivers
+   turn device mismatch into I-to-Q phase error: in that sample 0.56 deg at
+   the divider outputs, 2.66 deg after the CML-to-CMOS stage, 4.18 deg after
+   the pre-inverter and 3.39 deg at the mixer gates, against 0.14 deg with
+   nominal devices. The tails, one 12u/0.13u device each, make the stage's
+   delay follow their threshold mismatch. The kit's length mismatch, 2 nm a
+   device whatever its width, moves the current of every 0.13u device by
+   about 1 %/nm, and each inverter's delay with it. The row is open; the
+   attempts below were left out.
+
+   Each attempt was also held against tx_ssb_trimmed at slow, a listed miss
+   (36.74 dBc), which it must not lower by more than 0.1 dB. That figure
+   moves by up to 2 dB when the extracted netlist changes and with it the
+   draws, so each attempt was compared with the present circuit on the same
+   draws: the attempt's extracted netlist with the present tails and sizes
+   written back, an idle device standing in each tail's second place.
+
+   1. Stacked tails: each tail two 22u/0.13u devices in series, which carry
+      the current of the 12u device (0.49 mA each at 0.2 V across, tt),
+      track the 0.13u reference over ss, ff, -40 C and 105 C, and have
+      nearly four times its gate area. On the same schematic draws the ten
+      samples' worst rose from 26.55 to 27.52 dB, still under 28, and the
+      CML-to-CMOS stage added 0.05 deg in the worst sample; there the
+      divider added 0.72 deg, the pre-inverter 1.11, the trim-node driver
+      0.22 and the second and output inverters 0.86. DRC, LVS and the
+      duty at the crossings held (47.1 % at slow_hot, code 63). But the
+      sign-off on its own extraction read tx_ssb_trimmed 34.68 dBc at slow
+      sample 3, against 35.33 dBc for the present circuit on the same
+      draws, and rx_irr_trimmed 39.07 against 40.06 dB. On the draws of
+      attempt 3's extraction it read 36.82 dBc against 36.66.
+   2. With the stacked tails, a pre-inverter PMOS of 33u/0.18u (NMOS
+      16u/0.13u): the row read 29.03 dB, but on the extracted core the
+      code-63 duty fell to 43.6 % at slow_hot and 42.9 % at ss_bcs, out of
+      the 47 to 53 % window. The longer PMOS is 1.5 to 2 times as strong as
+      the 0.13u one at ss and -40 C. Both devices at 0.18u (22u/33u) read
+      29.06 dB, but their threshold sits 17 to 54 mV under the trim-node
+      driver's, and the extracted core's duty read 53.1 % at slow_hot.
+   3. With the stacked tails, a pre-inverter of 18.4u/0.15u and 33u/0.18u,
+      whose threshold stays within 30 mV of the driver's: the row read
+      28.98 dB, the duty 48.7 to 50.9 % at every crossing, and the core
+      alone with ideal clocks (40 seeds, tt, LO 2.15 GHz) 1.33 deg sigma
+      against 1.51. The sign-off read tx_ssb_trimmed 36.16 dBc at slow,
+      against 36.66 for the present circuit on the same draws. This
+      pre-inverter with the present tails read 35.50 dBc there, and
+      rx_irr_trimmed 37.24 dB, under 38. A likely cause, not shown: at the
+      slow process its threshold moves 9 mV against the driver's between
+      the search (27 C, 1.2 V) and the hold (-40 C, 1.08 V), where the
+      0.13u pre-inverter's moves 1 mV.
+
+   A single 12u/0.5u tail does not track the 0.13u reference (0.37 mA at
+   105 C against 0.66 mA at -40 C). Mirror PMOS of 0.18u lowered the core's
+   sigma by under 1 %.
+
 RX amplifier
 ------------
 

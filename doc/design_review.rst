@@ -274,3 +274,10 @@ results table names.
      - minor
      - The pending list and the README name that miss.
      - None, the change is to documents alone.
+   * - 27
+     - Untrimmed RX rejection, specified on schematic transistors, was held
+       only on the extracted core; ten schematic samples read 27.2 dB.
+     - minor
+     - A schematic configuration shows the miss; three LO driver changes
+       were left out.
+     - ``signoff/keelmix_schematic.toml``, rx_irr_untrimmed_schematic.

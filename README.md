@@ -47,14 +47,18 @@ other blocks (quad_div, rx_amp, tx_driver, if_hybrid) are not drawn and are
 simulated from their schematics. The Source column says which. The corners
 are tt (1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs passives) and fast (ff,
 1.32 V, 105 °C, bcs passives), with nominal devices unless the row names
-mismatch samples. Rows not yet met are on `signoff/pending` with their
-figures and causes, and the Design notes keep what was found and tried.
+mismatch samples. The rx_irr_untrimmed_schematic row comes from `signoff
+run signoff/keelmix_schematic.toml` in CI on a clean clone of commit
+26ea868, whose circuits are those of 65e7d86. Rows not yet met are on
+`signoff/pending` with their figures and causes, and the Design notes keep
+what was found and tried.
 
 | Row | Limit | tt | slow | fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt, smaller of RX rejection and TX suppression, codes zero | ≥ 28 dB | 42.1 | | | top | extracted core | met |
 | function, the same at every corner | ≥ 28 dB | 42.1 | 33.5 | 44.0 | top | extracted core | met |
 | rx_irr_untrimmed, worst of 10 mismatch samples | ≥ 28 dB | 30.2 | | | top | extracted core | met |
+| rx_irr_untrimmed_schematic (`signoff/keelmix_schematic.toml`), the same with every block from its schematic | ≥ 28 dB | 27.2 | | | receive | schematic | missed, pending |
 | rx_irr_trimmed, worst of 3 samples | ≥ 38 dB | 53.5 | 42.6 | 47.1 | trim | extracted core | met |
 | tx_ssb_trimmed, worst of 3 samples | ≥ 38 dBc | 45.2 | 36.7 | 41.4 | trim | extracted core | open at slow |
 | trim_range at 27 °C and 1.2 V, smaller of LO 2.0 and 2.3 GHz | ≥ 4 deg | 6.15 | 8.01 | 4.57 | phase | extracted core | met |
@@ -82,7 +86,8 @@ figures and causes, and the Design notes keep what was found and tried.
 extraction of the drawn core pass, the core_skew row is met, and its planted
 fault fails LVS as it must. `signoff run signoff/keelmix.toml` ends SIGNOFF
 OPEN once the pending list matches: tx_ssb_trimmed at slow and the model
-rows are on it. The rows of the top and trim benches read every tone at
+rows are on it. `signoff run signoff/keelmix_schematic.toml` ends SIGNOFF
+OPEN with its one row on the list. The rows of the top and trim benches read every tone at
 least 20 ns after the LO start; the figures of earlier runs, read from 6 ns,
 fell in the LO chain's settling (Design notes, Top bench and measurement).
 
@@ -110,13 +115,22 @@ single-thread run time:
 | stability, if_blocks, vmix_startup, noise, hybrid, rx_zin, mixer_port | 3 each | 2.1 |
 | core (`signoff/lo_mix_core.toml`) | 3 | 1.5 |
 
-The two configurations took 159 CPU-minutes in all (157 and 1.5), against
-the sign-off's budget of 240. The longest run was one trim search and hold
-(slow, sample 2), 9.5 minutes. `.ci/run` on a clean clone with an empty HOME
-runs the unit tests, the drawing and extraction, both configurations and
-both planted faults, and prints these times for every run. On a clean clone
-of commit 69d298e, whose circuits and benches are those of 65e7d86, it took
-22.2 minutes on 8 cores and 167 CPU-minutes in all.
+The longest run was one trim search and hold (slow, sample 2), 9.5
+minutes. `.ci/run` on a clean clone with an empty HOME runs the unit tests,
+the drawing and extraction, the three configurations and both planted
+faults, and prints these times for every run.
+
+The sign-off's budget is 240 CPU-minutes, and CI aims at 30 minutes. Neither
+is met in every run, because this machine's speed varies by more than a
+factor of two. In CI on a clean clone of commit 26ea868 (the circuits and
+benches of this tree) the three configurations took 472 CPU-minutes and
+66.5 minutes on 8 cores: `signoff/keelmix.toml` 417.2 CPU-minutes,
+`signoff/keelmix_schematic.toml` 52.9 (10 receive runs) and
+`signoff/lo_mix_core.toml` 3.4, with the longest run 25.6 minutes (trim,
+slow, sample 2). The same keelmix benches took 157 CPU-minutes in the run
+above, and 179 to 193 CPU-minutes (23 to 26 minutes on 8 cores) in whole
+runs on 2026-12-22 with the trial LO drivers of the Design notes. The
+entry cpu_time on `signoff/pending` keeps this open.
 
 ## Setting up and running
 
@@ -129,8 +143,9 @@ make test
 
 `make setup` installs the Python packages. `make test` runs the unit tests of
 the measurement and trim code, then `signoff run` on each configuration in
-`signoff/`: `signoff/keelmix.toml`, the macro, and `signoff/lo_mix_core.toml`,
-the drawn core alone. Before either, it draws the
+`signoff/`: `signoff/keelmix.toml`, the macro, `signoff/lo_mix_core.toml`,
+the drawn core alone, and `signoff/keelmix_schematic.toml`, the macro with
+every block from its schematic. Before them, it draws the
 core into `build/gds/` and extracts it into `build/extracted/` (`make
 extracted`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is on `signoff/pending`, which CI prints.
@@ -211,13 +226,16 @@ The core measures 229 × 158 µm.
 fingers that Magic writes one by one into multiplied instances
 (`layout/merge_fingers.py`), which keeps the netlist exact. Every bench of
 `signoff/keelmix.toml` simulates that extracted core. The other blocks are
-simulated from their schematics.
+simulated from their schematics. `signoff/keelmix_schematic.toml` has no
+layout for any block, so its receive bench simulates the core from its
+schematic too, with the schematic's own mismatch draws.
 
 ## Benches
 
 | Bench | What it runs |
 |---|---|
 | top | Whole macro with codes zero. A wanted-tone run (2.45 GHz, LO 2.15 GHz) switches from receive to transmit, an image-tone run (1.85 GHz) uses the same LO start, and a short run at LO 2.3 GHz with trim_q at 63 gives the receive power. Each tone is fitted with a cubic baseline in a window where every source's envelope is exactly on or off, and no earlier than 20 ns after the LO start, when the LO chain has settled (`benches/top_post.py`). |
+| receive | `signoff/keelmix_schematic.toml`: the receive half of top, a wanted-tone run and an image-tone run of 40.5 ns each with codes zero, read from 20.5 ns. |
 | trim | The production trim on transistors (`benches/trim.py`). It injects only the image, measures two codes at 27 °C and 1.2 V, computes the null of the line through them, checks the code there with one more measurement and walks only if it lies off the line, then holds the code at the corner's temperature and supply. Every tone is read 20 ns or more after the LO start. |
 | phase | The LO path with the mixer pair as load. Both banks step together from 0 to 63 in one transient, each code with the settling that its released units need, and the phase of each differential LO fundamental is read against its own divider output (`benches/phase_post.py`). |
 | stability | Loop gain by double injection: the RX amplifier's differential and common-mode loops, the V_MIX servo and the sink regulator in both modes, and the TX driver's drain-level loop in transmit mode. |
@@ -239,8 +257,8 @@ headers.
 
 ## Planted faults
 
-Each configuration carries one planted fault, a patch that the sign-off
-applies to a copy and that must make the named check fail:
+The macro and core configurations each carry one planted fault, a patch
+that the sign-off applies to a copy and that must make the named check fail:
 
 | Patch | Slip | Caught by |
 |---|---|---|
