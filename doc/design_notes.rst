@@ -176,8 +176,8 @@ Untrimmed receive rejection under 28 dB on schematic transistors
    about 1 %/nm, and each inverter's delay with it. The row is open; the
    attempts below were left out.
 
-   Each attempt was also held against tx_ssb_trimmed at slow, a listed miss
-   (36.74 dBc), which it must not lower by more than 0.1 dB. That figure
+   Attempts 1 and 3 were also held against tx_ssb_trimmed at slow, a listed
+   miss (36.74 dBc), which they must not lower by more than 0.1 dB. That figure
    moves by up to 2 dB when the extracted netlist changes and with it the
    draws, so each attempt was compared with the present circuit on the same
    draws: the attempt's extracted netlist with the present tails and sizes
