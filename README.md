@@ -122,8 +122,13 @@ faults, and prints these times for every run.
 
 The sign-off's budget is 240 CPU-minutes, and CI aims at 30 minutes. Neither
 is met in every run, because this machine's speed varies by more than a
-factor of two. In CI on a clean clone of commit 26ea868 (the circuits and
-benches of this tree) the three configurations took 472 CPU-minutes and
+factor of two. In CI on a clean clone of commit 221ca16 (the circuits and
+benches of this tree) `make test` took 27.3 minutes on 8 cores and 194
+CPU-minutes: `signoff/keelmix.toml` 170.5 CPU-minutes,
+`signoff/keelmix_schematic.toml` 20.9 (10 receive runs) and
+`signoff/lo_mix_core.toml` 1.6, with the longest run 10.9 minutes (trim,
+slow, sample 2). In CI on a clean clone of commit 26ea868, with the same
+circuits and benches, the three configurations took 472 CPU-minutes and
 66.5 minutes on 8 cores: `signoff/keelmix.toml` 417.2 CPU-minutes,
 `signoff/keelmix_schematic.toml` 52.9 (10 receive runs) and
 `signoff/lo_mix_core.toml` 3.4, with the longest run 25.6 minutes (trim,
