@@ -87,9 +87,10 @@ extraction of the drawn core pass, the core_skew row is met, and its planted
 fault fails LVS as it must. `signoff run signoff/keelmix.toml` ends SIGNOFF
 OPEN once the pending list matches: tx_ssb_trimmed at slow and the model
 rows are on it. `signoff run signoff/keelmix_schematic.toml` ends SIGNOFF
-OPEN with its one row on the list. The rows of the top and trim benches read every tone at
-least 20 ns after the LO start; the figures of earlier runs, read from 6 ns,
-fell in the LO chain's settling (Design notes, Top bench and measurement).
+OPEN with its one row on the list. The rows of the top and trim benches
+read every tone at least 20 ns after the LO start; the figures of earlier
+runs, read from 6 ns, fell in the LO chain's settling (Design notes, Top
+bench and measurement).
 
 The trim search fused code differences between −19 and −3 over the nine
 sample and corner runs. The LO duty cycle at the mixer gates of the drawn
@@ -122,20 +123,19 @@ faults, and prints these times for every run.
 
 The sign-off's budget is 240 CPU-minutes, and CI aims at 30 minutes. Neither
 is met in every run, because this machine's speed varies by more than a
-factor of two. In CI on a clean clone of commit 221ca16 (the circuits and
-benches of this tree) `make test` took 27.3 minutes on 8 cores and 194
-CPU-minutes: `signoff/keelmix.toml` 170.5 CPU-minutes,
-`signoff/keelmix_schematic.toml` 20.9 (10 receive runs) and
-`signoff/lo_mix_core.toml` 1.6, with the longest run 10.9 minutes (trim,
-slow, sample 2). In CI on a clean clone of commit 26ea868, with the same
-circuits and benches, the three configurations took 472 CPU-minutes and
-66.5 minutes on 8 cores: `signoff/keelmix.toml` 417.2 CPU-minutes,
-`signoff/keelmix_schematic.toml` 52.9 (10 receive runs) and
-`signoff/lo_mix_core.toml` 3.4, with the longest run 25.6 minutes (trim,
-slow, sample 2). The same keelmix benches took 157 CPU-minutes in the run
-above, and 179 to 193 CPU-minutes (23 to 26 minutes on 8 cores) in whole
-runs on 2026-12-22 with the trial LO drivers of the Design notes. The
-entry cpu_time on `signoff/pending` keeps this open.
+factor of two. Three CI runs on clean clones, all with the circuits and
+benches of this tree, in CPU-minutes:
+
+| CI run | Wall time on 8 cores | All | keelmix | keelmix_schematic (10 receive runs) | lo_mix_core | Longest run (trim, slow, sample 2) |
+|---|---|---|---|---|---|---|
+| commit 066d383 | 26.6 min | 188 | 161.9 | 23.9 | 1.6 | 10.0 min |
+| commit 221ca16 | 27.3 min | 194 | 170.5 | 20.9 | 1.6 | 10.9 min |
+| commit 26ea868 | 66.5 min | 472 | 417.2 | 52.9 | 3.4 | 25.6 min |
+
+The same keelmix benches took 157 CPU-minutes in the run above, and 179 to
+193 CPU-minutes (23 to 26 minutes on 8 cores) in whole runs on 2026-12-22
+with the trial LO drivers of the Design notes. The entry cpu_time on
+`signoff/pending` keeps this open.
 
 ## Setting up and running
 
