@@ -10,17 +10,22 @@ xcp2 c_p in_p tp vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u
 * wide mirror, its low source-gate voltage leaves the pair headroom at 1.08 V
 xcp3 dp dp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 xcp4 c_p dp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
-* 6x reference, 0.6 mA
+* stacked tail, about 0.5 mA at tt
 * The stage drives only the pre-inverter's gate. More current raised its swing
 * but loaded the divider, whose swing then fell at ss and 105 C.
-xcp5 tp vbn vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* Two 22u/0.13u in series carry the current of one 12u/0.13u device and track
+* the 0.13u reference, with nearly four times its gate area, so the stage's
+* delay follows less of their threshold mismatch.
+xcp5 tp vbn fp vss sg13_lv_nmos w=22u l=0.13u ng=8 as=5.005p ad=4.18p ps=31.14u pd=25.04u
+xcp6 fp vbn vss vss sg13_lv_nmos w=22u l=0.13u ng=8 as=5.005p ad=4.18p ps=31.14u pd=25.04u
 
 * CML to CMOS, c_n in phase with in_p
 xcn1 dn in_p tn vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xcn2 c_n in_n tn vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xcn3 dn dn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 xcn4 c_n dn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
-xcn5 tn vbn vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xcn5 tn vbn fn vss sg13_lv_nmos w=22u l=0.13u ng=8 as=5.005p ad=4.18p ps=31.14u pd=25.04u
+xcn6 fn vbn vss vss sg13_lv_nmos w=22u l=0.13u ng=8 as=5.005p ad=4.18p ps=31.14u pd=25.04u
 
 * mirror output level
 * 10 kohm to the diode node keeps each mirror output centred in its swing
@@ -36,12 +41,14 @@ xcc2 c_n g_n cap_cmim w=18.26u l=18.26u
 * At ss, -40 C and 1.08 V the two thresholds add up to about the supply, so
 * a self-biased inverter has little gain at 2.3 GHz. A small one ahead of the
 * trim-node driver swings near rail to rail there, and the driver then
-* switches fully. 16u/24u keeps the code-63 duty at 47 % or more at ss and
+* switches fully. Its width keeps the code-63 duty at 47 % or more at ss and
 * 105 C, where 8u/12u read 41 %.
-xia1n h_p g_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-xia1p h_p g_p vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-xia2n h_n g_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-xia2p h_n g_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+* 0.15u and 0.18u: the kit's 2 nm length mismatch moves the delay less, and
+* the threshold stays within 30 mV of the 0.13u driver's.
+xia1n h_p g_p vss vss sg13_lv_nmos w=18.4u l=0.15u ng=8 as=4.186p ad=3.496p ps=26.64u pd=21.44u
+xia1p h_p g_p vdd vdd sg13_lv_pmos w=33u l=0.18u ng=11 as=6.72p ad=6.72p ps=40.48u pd=40.48u
+xia2n h_n g_n vss vss sg13_lv_nmos w=18.4u l=0.15u ng=8 as=4.186p ad=3.496p ps=26.64u pd=21.44u
+xia2p h_n g_n vdd vdd sg13_lv_pmos w=33u l=0.18u ng=11 as=6.72p ad=6.72p ps=40.48u pd=40.48u
 * 10 kohm from each output to its own input, small against the input swing
 xrf1 h_p g_p vss rppd w=0.5u l=20u
 xrf2 h_n g_n vss rppd w=0.5u l=20u

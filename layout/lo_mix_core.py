@@ -5,9 +5,9 @@ import pya
 MOS = {
     "pair": (2.0, 6, 0.13),       # CML-to-CMOS stage xcp1 xcp2
     "mirror": (3.0, 8, 0.13),     # xcp3 xcp4
-    "tail": (2.0, 6, 0.13),       # xcp5
-    "pre_n": (2.0, 8, 0.13),      # pre-inverter xia1
-    "pre_p": (2.0, 12, 0.13),
+    "tail": (2.75, 8, 0.13),      # stacked tail xcp5 xcp6, each
+    "pre_n": (2.3, 8, 0.15),      # pre-inverter xia1
+    "pre_p": (3.0, 11, 0.18),
     "inv1_n": (3.0, 8, 0.13),     # trim-node driver xi1
     "inv1_p": (3.0, 12, 0.13),
     "inv2_n": (2.5, 4, 0.13),     # second inverter xi3
@@ -531,7 +531,7 @@ def chain_cell():
     low = pre_n.strap("drains", 0.45, reach=[bias_low[0]])
 
     # pre-inverter output h: drain column, the driver's gates, the bias resistor's foot
-    g_x, h_x, gate_x = pre_n.gate_x[-1], pre_n.drains[0], inv1_n.gate_x[2]
+    g_x, h_x, gate_x = pre_n.gate_x[-1], pre_p.drains[0], inv1_n.gate_x[2]
     for lower, upper, x in ((pre_n, pre_p, g_x), (inv1_n, inv1_p, gate_x)):
         c.wire("m1", x, lower.gate_y, x, upper.gate_y, 0.16)
     h_y = Y_INV1 + 4.6
@@ -566,7 +566,8 @@ def chain_cell():
     c.box("tm1", c_low[0] - 0.82, c_low[1] - 0.82, -17.0, plate + 3.0)
 
     # CML stage
-    tail = Mos(c, "nmos", MOS["tail"], -15.0, Y_CML)
+    foot = Mos(c, "nmos", MOS["tail"], -20.4, Y_CML)
+    tail = Mos(c, "nmos", MOS["tail"], -15.6, Y_CML)
     pair_d = Mos(c, "nmos", MOS["pair"], -8.5, Y_CML)
     pair_c = Mos(c, "nmos", MOS["pair"], -4.5, Y_CML)
     y_p = Y_CML + 5.46            # pmos row level with the well ties
@@ -577,11 +578,14 @@ def chain_cell():
     tap(c, "n", -20.5, top + 0.45, 0, top + 0.85)
     c.box("nwell", -20.8, y_p - 0.31, 0, top + 1.09)
     implant(c, [load_d, load_c])
-    tail.reach("sources", Y_CML - 1.7)
+    foot.reach("sources", Y_CML - 1.7)
     for device in (load_d, load_c):
         device.reach("sources", top + 0.65)
         device.strap("drains", 0.45)
     tail.strap("drains", 0.45, reach=[-9.0])
+    tail.strap("sources", 1.0, reach=[foot.drains[0]])
+    foot.strap("drains", 1.0)
+    c.box("m1", foot.gate_x[-1], foot.gate_y - 0.08, tail.gate_x[0], foot.gate_y + 0.08)
     pair_d.strap("drains", 0.45)
     pair_c.strap("drains", 0.45)
     pair_d.strap("sources", 1.0, reach=[-9.0, pair_c.sources[-1]])
@@ -622,7 +626,7 @@ def chain_cell():
         inputs.append(x)
 
     # tail bias to the outer edge and down to the bias line
-    x, y = tail.landing()
+    x, y = foot.landing()
     c.via(x, y, "m1", "m2")
     c.wire("m2", x, y, -CHAIN + 0.3, y)
     c.via(-CHAIN + 0.3, y, "m2", "m3")
