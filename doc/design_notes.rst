@@ -141,8 +141,9 @@ Trim at slow: LO driver ran out of bandwidth
    (settled the history, not the bandwidth), the grouped bank (removed the
    coupling, not the bandwidth).
 
-   Fix: a self-biased pre-inverter of 16u/24u now sits between each coupling
-   capacitor and its trim-node driver, which is 24u/36u and DC-coupled. The
+   Fix: a self-biased pre-inverter, of 16u/24u at 0.13u in these runs (its
+   sizes changed later, below), now sits between each coupling capacitor
+   and its trim-node driver, which is 24u/36u and DC-coupled. The
    pre-inverter's input swings about 0.5 V at slow, and its output near rail
    to rail, so the driver switches fully and the trim node sees full-swing
    edges at every corner. The CML-to-CMOS tails fell from 1 mA to 0.6 mA,
@@ -163,61 +164,36 @@ Trim at slow: LO driver ran out of bandwidth
 
 Untrimmed receive rejection under 28 dB on schematic transistors
    The specification holds rx_irr_untrimmed on schematic transistors, but
-   the sign-off held it only on the extracted core, with its own draws
-   (30.2 dB). With every block from its schematic, ten samples at tt read
-   27.17 dB at worst, under 28 (``signoff sim
-   signoff/keelmix_schematic.toml receive --corner tt``). The LO drivers
-   turn device mismatch into I-to-Q phase error: in that sample 0.56 deg at
-   the divider outputs, 2.66 deg after the CML-to-CMOS stage, 4.18 deg after
-   the pre-inverter and 3.39 deg at the mixer gates, against 0.14 deg with
-   nominal devices. The tails, one 12u/0.13u device each, make the stage's
-   delay follow their threshold mismatch. The kit's length mismatch, 2 nm a
-   device whatever its width, moves the current of every 0.13u device by
-   about 1 %/nm, and each inverter's delay with it. The row is open; the
-   attempts below were left out.
+   the sign-off held it only on the extracted core, with its own draws.
+   With every block from its schematic, ten samples at tt read 27.17 dB at
+   worst (sample 6), under 28. The LO drivers turned device mismatch into
+   I-to-Q phase error: in that sample 0.56 deg at the divider outputs,
+   2.66 deg after the CML-to-CMOS stage, 4.18 deg after the pre-inverter
+   and 3.39 deg at the mixer gates, against 0.14 deg with nominal devices.
+   The tails, one 12u/0.13u device each, made the stage's delay follow
+   their threshold mismatch. The kit's length mismatch, 2 nm a device
+   whatever its width, moved the current of the 0.13u pre-inverter by
+   about 1 %/nm, and its delay with it.
 
-   Attempts 1 and 3 were also held against tx_ssb_trimmed at slow, a listed
-   miss (36.74 dBc), which they must not lower by more than 0.1 dB. That figure
-   moves by up to 2 dB when the extracted netlist changes and with it the
-   draws, so each attempt was compared with the present circuit on the same
-   draws: the attempt's extracted netlist with the present tails and sizes
-   written back, an idle device standing in each tail's second place.
+   Fix: each tail is two 22u/0.13u devices in series, which carry the
+   current of the 12u device, track the 0.13u reference over ss, ff, -40 C
+   and 105 C, and have nearly four times its gate area. The pre-inverter
+   is 18.4u/0.15u and 33u/0.18u, whose threshold stays within 30 mV of the
+   trim-node driver's. The ten schematic samples now read 28.98 dB at worst
+   (``signoff sim signoff/keelmix_schematic.toml receive --corner tt``).
+   The change costs some margin at slow on the extracted core
+   (``signoff sim signoff/keelmix.toml trim --corner slow``):
+   rx_irr_trimmed reads 38.76 dB at worst against 42.6 dB before, and
+   tx_ssb_trimmed, a listed miss, 36.16 dBc against 36.74 dBc. A scratch
+   run outside the project, with the earlier sizes written into this
+   extraction so that the draws are the same, read 36.66 dBc.
 
-   1. Stacked tails: each tail two 22u/0.13u devices in series, which carry
-      the current of the 12u device (0.49 mA each at 0.2 V across, tt),
-      track the 0.13u reference over ss, ff, -40 C and 105 C, and have
-      nearly four times its gate area. On the same schematic draws the ten
-      samples' worst rose from 26.55 to 27.52 dB, still under 28, and the
-      CML-to-CMOS stage added 0.05 deg in the worst sample; there the
-      divider added 0.72 deg, the pre-inverter 1.11, the trim-node driver
-      0.22 and the second and output inverters 0.86. DRC, LVS and the
-      duty at the crossings held (47.1 % at slow_hot, code 63). But the
-      sign-off on its own extraction read tx_ssb_trimmed 34.68 dBc at slow
-      sample 3, against 35.33 dBc for the present circuit on the same
-      draws, and rx_irr_trimmed 39.07 against 40.06 dB. On the draws of
-      attempt 3's extraction it read 36.82 dBc against 36.66.
-   2. With the stacked tails, a pre-inverter PMOS of 33u/0.18u (NMOS
-      16u/0.13u): the row read 29.03 dB, but on the extracted core the
-      code-63 duty fell to 43.6 % at slow_hot and 42.9 % at ss_bcs, out of
-      the 47 to 53 % window. The longer PMOS is 1.5 to 2 times as strong as
-      the 0.13u one at ss and -40 C. Both devices at 0.18u (22u/33u) read
-      29.06 dB, but their threshold sits 17 to 54 mV under the trim-node
-      driver's, and the extracted core's duty read 53.1 % at slow_hot.
-   3. With the stacked tails, a pre-inverter of 18.4u/0.15u and 33u/0.18u,
-      whose threshold stays within 30 mV of the driver's: the row read
-      28.98 dB, the duty 48.7 to 50.9 % at every crossing, and the core
-      alone with ideal clocks (40 seeds, tt, LO 2.15 GHz) 1.33 deg sigma
-      against 1.51. The sign-off read tx_ssb_trimmed 36.16 dBc at slow,
-      against 36.66 for the present circuit on the same draws. This
-      pre-inverter with the present tails read 35.50 dBc there, and
-      rx_irr_trimmed 37.24 dB, under 38. A likely cause, not shown: at the
-      slow process its threshold moves 9 mV against the driver's between
-      the search (27 C, 1.2 V) and the hold (-40 C, 1.08 V), where the
-      0.13u pre-inverter's moves 1 mV.
-
-   A single 12u/0.5u tail does not track the 0.13u reference (0.37 mA at
-   105 C against 0.66 mA at -40 C). Mirror PMOS of 0.18u lowered the core's
-   sigma by under 1 %.
+   Left out, from scratch runs outside the project on the same schematic
+   draws: the stacked tails alone read 27.52 dB, under 28. A 33u/0.18u
+   pre-inverter PMOS with a 16u/0.13u NMOS read 29.03 dB, but on the
+   extracted core its code-63 duty fell to 43.6 % at slow_hot, out of the
+   47 to 53 % window; with both devices at 0.18u it read 29.06 dB and
+   53.1 % at slow_hot.
 
 RX amplifier
 ------------
@@ -339,9 +315,9 @@ Trimmed rows at slow
 --------------------
 
 rx_irr_trimmed is met at every corner; tx_ssb_trimmed is open at slow. Best
-figures, from the sign-off run that the README names: tx_ssb_trimmed 36.7 to
-44.6 dBc over the three slow samples, against 38, and rx_irr_trimmed 42.6 to
-45.6 dB. tt and fast meet both with 3.3 dB or more to spare.
+figures, from the trim bench runs that the README names: tx_ssb_trimmed 36.16
+to 42.23 dBc over the three slow samples, against 38, and rx_irr_trimmed 38.76
+to 46.21 dB. tt and fast meet both with 3.3 dB or more to spare.
 
 What was found and tried:
 
@@ -361,8 +337,8 @@ What was found and tried:
 3. At 1.08 V the LO chain of the drawn core did not give full-swing edges
    at the trim nodes, so the phase per code moved with the corner. The
    pre-inverter (LO path, above) fixed that: the largest step at slow is
-   now 1.16 times that of slow's process at 27 C and 1.2 V (0.180 and
-   0.155 deg), against 2.4 times before (0.370 and 0.153 deg). With the
+   now 1.17 times that of slow's process at 27 C and 1.2 V (0.185 and
+   0.159 deg), against 2.4 times before (0.370 and 0.153 deg). With the
    receive window still opening 6 ns after the LO start, rx_irr_trimmed
    read 32.5 to 35.9 dB at slow, against 32.2 to 35.5 dB before.
 4. Scratch runs outside the project, with nominal devices of the slow
@@ -386,10 +362,11 @@ What was found and tried:
    gives 37.2 dB, and with 50 ps edges the floor peaks near 54 % duty on all
    four lines (73.4 dB, against 50.1 dB at 50 %). These were read with the
    window from 6 ns, which ideal square waves do not need.
-6. tx_ssb_trimmed misses at slow sample 2 with the code that the receive
-   image gives (36.7 dBc, receive 42.6 dB). The transmit path shares the
-   LO, the mixers and the hybrid, but enters the hybrid at port 1, so its
-   I/Q balance need not follow the receive one. Not analysed yet.
+6. tx_ssb_trimmed misses at slow samples 2 and 3 with the code that the
+   receive image gives (36.97 and 36.16 dBc, receive 38.76 and 43.60 dB).
+   The transmit path shares the LO, the mixers and the hybrid, but enters
+   the hybrid at port 1, so its I/Q balance need not follow the receive
+   one. Not analysed yet.
 
 Crossed corners
 ---------------
@@ -466,44 +443,44 @@ slow_hot,fast_cold,ss_bcs,ff_wcs --samples 0 -j 1`` for each bench below.
      - 1.2
      -
    * - lo_path, duty of the four lines at code zero (%)
-     - 48.1 to 48.6
-     - 49.7 to 50.0
-     - 49.0 to 49.2
-     - 49.5 to 50.1
+     - 49.4 to 50.1
+     - 50.4 to 50.7
+     - 49.8 to 49.9
+     - 50.3 to 50.9
      - 47 to 53
    * - lo_path, duty of the Q lines at code 63 (%)
-     - 47.0 to 47.1
-     - 49.7 to 49.7
-     - 48.4 to 48.4
-     - 49.6 to 49.8
+     - 48.7 to 48.8
+     - 50.4 to 50.4
+     - 49.1 to 49.2
+     - 50.5 to 50.6
      - 47 to 53
    * - lo_path, quad_div's CML swing (V)
-     - 0.23
+     - 0.24
      - 0.53
      - 0.30
-     - 0.53
+     - 0.54
      -
    * - phase, largest step (deg)
-     - 0.180
-     - 0.099
-     - 0.144
-     - 0.121
+     - 0.187
+     - 0.089
+     - 0.148
+     - 0.124
      - 0.3
    * - phase, smallest step (deg)
-     - 0.094
-     - 0.030
+     - 0.095
+     - 0.045
      - 0.071
-     - 0.063
+     - 0.064
      - 0
 
 The lo_path and phase rows simulate the drawn and extracted core, on the
-tree of commit 6449b4b, with the pre-inverter (LO path, above). The other
-benches hold no part of the core; their rows come from the tree of commit
-cb1f9c6, whose rx_amp, tx_driver, if_hybrid, mixer and benches are those of
-6449b4b. Before the pre-inverter, the LO lines left the
-47 to 53 % duty window at both crossings with 1.08 V (41.8 to 52.8 % at
-slow_hot, 43.4 to 48.3 % at ss_bcs), and the schematic's largest step at
-slow_hot was 0.282 deg.
+tree of commit 9cc7057, with the present LO drivers (LO path, above). The
+other benches hold no part of the core; their rows come from the tree of
+commit cb1f9c6, whose rx_amp, tx_driver, if_hybrid and mixer, and the decks
+of those benches, are those of this tree. Before the pre-inverter, the LO
+lines left the 47 to 53 % duty window at both crossings with 1.08 V (41.8
+to 52.8 % at slow_hot, 43.4 to 48.3 % at ss_bcs), and the schematic's
+largest step at slow_hot was 0.282 deg.
 
 What fails at a crossing:
 
@@ -514,4 +491,4 @@ What fails at a crossing:
   about 90 ns. It is on the pending list as crossing_vmix_startup.
 
 Everything else meets its row or limit at every crossing. The code-63 duty
-at slow_hot, 47.0 %, is the closest to its window.
+at slow_hot, 48.7 %, is the closest to its window.

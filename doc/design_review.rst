@@ -278,6 +278,6 @@ results table names.
      - Untrimmed RX rejection, specified on schematic transistors, was held
        only on the extracted core; ten schematic samples read 27.2 dB.
      - minor
-     - A schematic configuration shows the miss; three LO driver changes
-       were left out.
+     - Stacked tails and a pre-inverter of 0.15u and 0.18u devices in the
+       LO drivers.
      - ``signoff/keelmix_schematic.toml``, rx_irr_untrimmed_schematic.

@@ -38,38 +38,42 @@ signed off.
 
 ## Results
 
-The figures below come from one whole run of `signoff run
-signoff/keelmix.toml` on 2026-12-22 (ended 00:00 UTC, 23 minutes on 8 cores,
-157 CPU-minutes), on the tree of commit 65e7d86, and from `signoff run
-signoff/lo_mix_core.toml` on the same tree. In every bench that contains
+The figures below come from two sets of runs. The rows of the benches that
+hold lo_mix_core (top, trim, phase, startup, noise, and core in
+`signoff/lo_mix_core.toml`) come from runs on 2026-12-23 on the tree of
+commit 9cc7057: `signoff sim signoff/keelmix.toml BENCH --corner CORNER` for
+each such bench and corner, `signoff run signoff/lo_mix_core.toml`, and
+`signoff sim signoff/keelmix_schematic.toml receive --corner tt` for the
+rx_irr_untrimmed_schematic row. The rows of the other benches (stability,
+mixer_port, if_blocks, rx_zin, hybrid, vmix_startup) come from one whole
+run of `signoff run signoff/keelmix.toml` on 2026-12-22 on the tree of
+commit 65e7d86; those benches hold no part of lo_mix_core, and the blocks
+that they simulate are the same in both trees. In every bench that contains
 lo_mix_core, the core is the drawn and extracted one (capacitance only); the
 other blocks (quad_div, rx_amp, tx_driver, if_hybrid) are not drawn and are
 simulated from their schematics. The Source column says which. The corners
 are tt (1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs passives) and fast (ff,
 1.32 V, 105 °C, bcs passives), with nominal devices unless the row names
-mismatch samples. The rx_irr_untrimmed_schematic row comes from `signoff
-run signoff/keelmix_schematic.toml` in CI on a clean clone of commit
-26ea868, whose circuits are those of 65e7d86. Rows not yet met are on
-`signoff/pending` with their figures and causes, and the Design notes keep
-what was found and tried.
+mismatch samples. Rows not yet met are on `signoff/pending` with their
+figures and causes, and the Design notes keep what was found and tried.
 
 | Row | Limit | tt | slow | fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt, smaller of RX rejection and TX suppression, codes zero | ≥ 28 dB | 42.1 | | | top | extracted core | met |
-| function, the same at every corner | ≥ 28 dB | 42.1 | 33.5 | 44.0 | top | extracted core | met |
-| rx_irr_untrimmed, worst of 10 mismatch samples | ≥ 28 dB | 30.2 | | | top | extracted core | met |
-| rx_irr_untrimmed_schematic (`signoff/keelmix_schematic.toml`), the same with every block from its schematic | ≥ 28 dB | 27.2 | | | receive | schematic | missed, pending |
-| rx_irr_trimmed, worst of 3 samples | ≥ 38 dB | 53.5 | 42.6 | 47.1 | trim | extracted core | met |
-| tx_ssb_trimmed, worst of 3 samples | ≥ 38 dBc | 45.2 | 36.7 | 41.4 | trim | extracted core | open at slow |
-| trim_range at 27 °C and 1.2 V, smaller of LO 2.0 and 2.3 GHz | ≥ 4 deg | 6.15 | 8.01 | 4.57 | phase | extracted core | met |
-| trim_step, larger of LO 2.0 and 2.3 GHz | ≤ 0.3 deg | 0.121 | 0.180 | 0.089 | phase | extracted core | met |
-| trim_monotonic, smaller of LO 2.0 and 2.3 GHz | ≥ 0 deg | 0.065 | 0.095 | 0.043 | phase | extracted core | met |
-| rx_gain | ≥ 12 dB | 17.6 | 18.4 | 16.4 | top | extracted core | met |
-| rx_power at LO 2.3 GHz, trim_q at 63 | ≤ 30 mW | 28.4 | | | top | extracted core | met |
-| iso_rx | ≥ 25 dB | 164.3 | 199.1 | 130.0 | top | extracted core | met |
-| iso_tx | ≥ 25 dB | 134.8 | 128.9 | 145.6 | top | extracted core | met |
+| function_tt, smaller of RX rejection and TX suppression, codes zero | ≥ 28 dB | 41.6 | | | top | extracted core | met |
+| function, the same at every corner | ≥ 28 dB | 41.6 | 33.8 | 43.1 | top | extracted core | met |
+| rx_irr_untrimmed, worst of 10 mismatch samples | ≥ 28 dB | 32.6 | | | top | extracted core | met |
+| rx_irr_untrimmed_schematic (`signoff/keelmix_schematic.toml`), the same with every block from its schematic | ≥ 28 dB | 29.0 | | | receive | schematic | met |
+| rx_irr_trimmed, worst of 3 samples | ≥ 38 dB | 44.7 | 38.8 | 45.3 | trim | extracted core | met |
+| tx_ssb_trimmed, worst of 3 samples | ≥ 38 dBc | 44.0 | 36.2 | 41.3 | trim | extracted core | open at slow |
+| trim_range at 27 °C and 1.2 V, smaller of LO 2.0 and 2.3 GHz | ≥ 4 deg | 6.22 | 8.04 | 4.67 | phase | extracted core | met |
+| trim_step, larger of LO 2.0 and 2.3 GHz | ≤ 0.3 deg | 0.125 | 0.185 | 0.089 | phase | extracted core | met |
+| trim_monotonic, smaller of LO 2.0 and 2.3 GHz | ≥ 0 deg | 0.066 | 0.096 | 0.046 | phase | extracted core | met |
+| rx_gain | ≥ 12 dB | 17.3 | 18.2 | 16.1 | top | extracted core | met |
+| rx_power at LO 2.3 GHz, trim_q at 63 | ≤ 30 mW | 28.6 | | | top | extracted core | met |
+| iso_rx | ≥ 25 dB | 163.6 | 199.1 | 129.6 | top | extracted core | met |
+| iso_tx | ≥ 25 dB | 135.9 | 129.6 | 148.4 | top | extracted core | met |
 | rx_amp_stability, smallest margin of every loop and mode | ≥ 45 deg | 53.4 | 50.3 | 58.4 | stability | schematic | met |
-| lo_startup | ≤ 100 ns | 22.7 | 27.2 | 21.3 | startup | extracted core | met |
+| lo_startup | ≤ 100 ns | 23.6 | 27.7 | 21.5 | startup | extracted core | met |
 | rx_nf (stretch), `.noise` estimate | ≤ 10 dB | 14.1 | 13.6 | 14.7 | noise | schematic | missed, gates nothing, pending |
 | model_agreement | | | | | model | model (Verilog-A) | not built, pending |
 | rx_irr_band_model, tx_ssb_band_model | ≥ 38 dB, ≥ 38 dBc | | | | model | model (Verilog-A) | not built, pending. On transistors the code held at slow fails 38 dBc in transmit at 2.3 and 2.6 GHz, as it does at 2.45 GHz. |
@@ -80,32 +84,31 @@ what was found and tried.
 | mixer_reflection_port4 (own row) | ≤ −46 dB | −81.4 | −64.0 | −59.8 | hybrid | schematic | met |
 | mixer_reflection_23 (own row) | ≤ −46 dB | −75.0 | −54.1 | −60.2 | hybrid | schematic | met |
 | vmix_startup (own row) | ≤ 100 ns | 70.0 | 81.1 | 81.2 | vmix_startup | schematic | met |
-| core_skew (lo_mix_core.toml), I-to-Q error, clocks in exact quadrature | ±1 deg | 0.006 | −0.002 | 0.005 | core | extracted core | met |
+| core_skew (lo_mix_core.toml), I-to-Q error, clocks in exact quadrature | ±1 deg | 0.007 | 0.005 | 0.006 | core | extracted core | met |
 
 `signoff run signoff/lo_mix_core.toml` ends SIGNOFF PASS: DRC, LVS and
 extraction of the drawn core pass, the core_skew row is met, and its planted
-fault fails LVS as it must. `signoff run signoff/keelmix.toml` ends SIGNOFF
-OPEN once the pending list matches: tx_ssb_trimmed at slow and the model
-rows are on it. `signoff run signoff/keelmix_schematic.toml` ends SIGNOFF
-OPEN with its one row on the list. The rows of the top and trim benches
-read every tone at least 20 ns after the LO start; the figures of earlier
-runs, read from 6 ns, fell in the LO chain's settling (Design notes, Top
-bench and measurement).
+fault fails LVS as it must. `signoff run signoff/keelmix_schematic.toml`
+ends SIGNOFF PASS. `signoff run signoff/keelmix.toml` ends SIGNOFF OPEN once
+the pending list matches: tx_ssb_trimmed at slow and the model rows are on
+it. The rows of the top and trim benches read every tone at least 20 ns
+after the LO start; the figures of earlier runs, read from 6 ns, fell in the
+LO chain's settling (Design notes, Top bench and measurement).
 
-The trim search fused code differences between −19 and −3 over the nine
+The trim search fused code differences between −15 and +20 over the nine
 sample and corner runs. The LO duty cycle at the mixer gates of the drawn
-core reads 49.5 to 50.1 % at tt, 48.3 to 49.5 % at slow and 49.8 to 50.0 % at
+core reads 50.4 to 50.8 % at tt, 49.0 to 50.2 % at slow and 50.7 to 50.9 % at
 fast, at codes 0 and 63 (`signoff sim signoff/keelmix.toml lo_path --corner
-tt,slow,fast --samples 0`, same circuits as 6449b4b). At tt the divider and
-the two LO drivers draw 15.26 mA of the receive supply current.
+tt,slow,fast --samples 0` on 9cc7057). At tt the divider and the two LO
+drivers draw 15.42 mA of the receive supply current.
 
 After a run, the figures are in `build/signoff/keelmix/report.json` and
 `build/signoff/keelmix/spec/values.csv`.
 
 ### CPU time
 
-Each run is one ngspice thread. The run above took, by bench, in minutes of
-single-thread run time:
+Each run is one ngspice thread. The whole run of 65e7d86 named above took,
+by bench, in minutes of single-thread run time:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
@@ -123,7 +126,8 @@ faults, and prints these times for every run.
 
 The sign-off's budget is 240 CPU-minutes, and CI aims at 30 minutes. Neither
 is met in every run, because this machine's speed varies by more than a
-factor of two. Three CI runs on clean clones, all with the circuits and
+factor of two. Three CI runs on clean clones, with the circuits of 65e7d86
+(the LO drivers before their present tails and pre-inverter) and the
 benches of this tree, in CPU-minutes:
 
 | CI run | Wall time on 8 cores | All | keelmix | keelmix_schematic (10 receive runs) | lo_mix_core | Longest run (trim, slow, sample 2) |
@@ -132,9 +136,9 @@ benches of this tree, in CPU-minutes:
 | commit 221ca16 | 27.3 min | 194 | 170.5 | 20.9 | 1.6 | 10.9 min |
 | commit 26ea868 | 66.5 min | 472 | 417.2 | 52.9 | 3.4 | 25.6 min |
 
-The same keelmix benches took 157 CPU-minutes in the run above, and 179 to
-193 CPU-minutes (23 to 26 minutes on 8 cores) in whole runs on 2026-12-22
-with the trial LO drivers of the Design notes. The entry cpu_time on
+The same keelmix benches took 157 CPU-minutes in the whole run of 65e7d86,
+and 179 to 193 CPU-minutes (23 to 26 minutes on 8 cores) in whole runs on
+2026-12-22 with the LO driver changes tried then. The entry cpu_time on
 `signoff/pending` keeps this open.
 
 ## Setting up and running
