@@ -38,20 +38,14 @@ signed off.
 
 ## Results
 
-The figures below come from two sets of runs. The rows of the benches that
-hold lo_mix_core (top, trim, phase, startup, noise, and core in
-`signoff/lo_mix_core.toml`) come from runs on 2026-12-23 on the tree of
-commit 9cc7057: `signoff sim signoff/keelmix.toml BENCH --corner CORNER` for
-each such bench and corner, `signoff run signoff/lo_mix_core.toml`, and
-`signoff sim signoff/keelmix_schematic.toml receive --corner tt` for the
-rx_irr_untrimmed_schematic row. The rows of the other benches (stability,
-mixer_port, if_blocks, rx_zin, hybrid, vmix_startup) come from one whole
-run of `signoff run signoff/keelmix.toml` on 2026-12-22 on the tree of
-commit 65e7d86; those benches hold no part of lo_mix_core, and the blocks
-that they simulate are the same in both trees. In every bench that contains
-lo_mix_core, the core is the drawn and extracted one (capacitance only); the
-other blocks (quad_div, rx_amp, tx_driver, if_hybrid) are not drawn and are
-simulated from their schematics. The Source column says which. The corners
+The figures below come from the CI run of 2026-12-23 on a clean clone of
+commit 2f62ac0 (`.ci/run`, which runs `signoff run` on each configuration),
+whose circuits are those of commit 9cc7057. One-bench runs of `signoff sim`
+on 9cc7057 gave the same figures for every bench that holds lo_mix_core.
+In every bench that contains lo_mix_core, the core is the drawn and
+extracted one (capacitance only); the other blocks (quad_div, rx_amp,
+tx_driver, if_hybrid) are not drawn and are simulated from their
+schematics. The Source column says which. The corners
 are tt (1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs passives) and fast (ff,
 1.32 V, 105 °C, bcs passives), with nominal devices unless the row names
 mismatch samples. Rows not yet met are on `signoff/pending` with their
@@ -107,39 +101,43 @@ After a run, the figures are in `build/signoff/keelmix/report.json` and
 
 ### CPU time
 
-Each run is one ngspice thread. The whole run of 65e7d86 named above took,
-by bench, in minutes of single-thread run time:
+Each run is one ngspice thread. The CI run named above took, by bench, in
+minutes of single-thread run time:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| trim | 9 (3 samples at each corner) | 63.9 |
-| top | 13 (3 corners and 10 samples at tt) | 48.5 |
-| phase | 12 | 36.9 |
-| startup | 3 | 5.7 |
+| trim | 9 (3 samples at each corner) | 58.2 |
+| top | 13 (3 corners and 10 samples at tt) | 47.1 |
+| phase | 12 | 36.8 |
+| receive (`signoff/keelmix_schematic.toml`) | 10 (samples at tt) | 21.0 |
+| startup | 3 | 5.2 |
 | stability, if_blocks, vmix_startup, noise, hybrid, rx_zin, mixer_port | 3 each | 2.1 |
 | core (`signoff/lo_mix_core.toml`) | 3 | 1.5 |
 
-The longest run was one trim search and hold (slow, sample 2), 9.5
+The longest run was one trim search and hold (fast, sample 2), 6.6
 minutes. `.ci/run` on a clean clone with an empty HOME runs the unit tests,
 the drawing and extraction, the three configurations and both planted
 faults, and prints these times for every run.
 
 The sign-off's budget is 240 CPU-minutes, and CI aims at 30 minutes. Neither
 is met in every run, because this machine's speed varies by more than a
-factor of two. Three CI runs on clean clones, with the circuits of 65e7d86
-(the LO drivers before their present tails and pre-inverter) and the
-benches of this tree, in CPU-minutes:
+factor of two. CI runs on clean clones, in CPU-minutes; the last three had
+the circuits of 65e7d86 (the LO drivers before their present tails and
+pre-inverter) and the benches of this tree:
 
-| CI run | Wall time on 8 cores | All | keelmix | keelmix_schematic (10 receive runs) | lo_mix_core | Longest run (trim, slow, sample 2) |
+| CI run | Wall time on 8 cores | All | keelmix | keelmix_schematic (10 receive runs) | lo_mix_core | Longest run |
 |---|---|---|---|---|---|---|
-| commit 066d383 | 26.6 min | 188 | 161.9 | 23.9 | 1.6 | 10.0 min |
-| commit 221ca16 | 27.3 min | 194 | 170.5 | 20.9 | 1.6 | 10.9 min |
-| commit 26ea868 | 66.5 min | 472 | 417.2 | 52.9 | 3.4 | 25.6 min |
+| commit 2f62ac0 | 24.9 min | 172 | 149.4 | 21.0 | 1.5 | 6.6 min (trim, fast, sample 2) |
+| commit 066d383 | 26.6 min | 188 | 161.9 | 23.9 | 1.6 | 10.0 min (trim, slow, sample 2) |
+| commit 221ca16 | 27.3 min | 194 | 170.5 | 20.9 | 1.6 | 10.9 min (trim, slow, sample 2) |
+| commit 26ea868 | 66.5 min | 472 | 417.2 | 52.9 | 3.4 | 25.6 min (trim, slow, sample 2) |
 
-The same keelmix benches took 157 CPU-minutes in the whole run of 65e7d86,
-and 179 to 193 CPU-minutes (23 to 26 minutes on 8 cores) in whole runs on
-2026-12-22 with the LO driver changes tried then. The entry cpu_time on
-`signoff/pending` keeps this open.
+In the CI run of 2f62ac0 the benches of the three configurations took
+171.9 CPU-minutes, within the budget. The keelmix benches took
+157 CPU-minutes in a whole run of `signoff run signoff/keelmix.toml` on
+65e7d86 on 2026-12-22, and 179 to 193 CPU-minutes (23 to 26 minutes on
+8 cores) in whole runs on 2026-12-22 with the LO driver changes tried then.
+The entry cpu_time on `signoff/pending` keeps this open.
 
 ## Setting up and running
 
